@@ -1,0 +1,71 @@
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = carm_cell carm_mlsense carm_prewr carm_sense carm_predec carm_wldrv carm_replica carm_timing
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+SCENARIOS = search read compact handover
+STIMULI = $(SCENARIOS:%=build/benches/%.stim)
+
+.PHONY: all netlists stimuli rtl test clean
+
+all: netlists stimuli rtl cosim
+
+test:
+	python3 -m pytest -q tests
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.ends' $@ || (echo "$@: netlist cut off" && rm -f $@ && false)
+
+# BENCH STIMULI
+stimuli: $(STIMULI)
+
+build/benches/%.stim: benches/stimulus.py benches/scenarios.py
+	python3 benches/stimulus.py $* build/benches
+
+clean:
+	rm -rf build
+
+# LOGIC
+IVERILOG = iverilog -g2012 -Wall -Wno-timescale
+RTL_SOURCES = rtl/sukmatch_ctrl.sv
+
+.PHONY: logic-bench logic-reset logic-system cosim
+
+rtl: build/rtl/sukmatch_ctrl.v
+
+build/rtl/sukmatch_ctrl.v: $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall $(RTL_SOURCES)
+	yosys -q -l build/rtl/yosys.log -p 'read_verilog -sv $(RTL_SOURCES); synth -top sukmatch_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*; write_verilog -noattr $@'
+
+build/tb/sukmatch_ctrl_tb.vvp: tb/carm_macro_beh.sv tb/sukmatch_ctrl_tb.sv $(RTL_SOURCES)
+	@mkdir -p build/tb
+	$(IVERILOG) -s sukmatch_ctrl_tb -o $@ $^
+
+build/tb/reset_test.vvp: tb/carm_macro_beh.sv tb/reset_test.sv $(RTL_SOURCES)
+	@mkdir -p build/tb
+	$(IVERILOG) -s reset_test -o $@ $^
+
+build/tb/system_top_tb.vvp: tb/carm_macro_beh.sv tb/system_top_tb.sv tb/system_top.sv $(RTL_SOURCES)
+	@mkdir -p build/tb
+	$(IVERILOG) -s system_top_tb -o $@ $^
+
+# system_top must be the only root module, since ivlng takes the first root's ports.
+build/tb/system_top.vvp: tb/system_top.sv $(RTL_SOURCES)
+	@mkdir -p build/tb
+	$(IVERILOG) -s system_top -o $@ $^
+
+logic-bench: build/tb/sukmatch_ctrl_tb.vvp
+	vvp -n $<
+
+logic-reset: build/tb/reset_test.vvp
+	vvp -n $<
+
+logic-system: build/tb/system_top_tb.vvp
+	vvp -n $<
+	vvp -n $< +constant_macro
+
+cosim: build/tb/system_top.vvp

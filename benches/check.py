@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches from their saved waveforms and scenario."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, clock_edges, energy, extreme, first_crossing, read_raw, sample  # noqa: E402
+from scenarios import ENERGY_CYCLES, HISTORY, SCENARIOS, expected  # noqa: E402
+
+WORDS = 16
+BITS = 8
+SETTLE = 20e-12       # sample this long before the sense instant
+SENSE_SPLIT = 0.1     # line split that the sense amplifier resolves over mismatch, V
+
+
+class Run:
+    def __init__(self, waves, cycles):
+        self.waves = waves
+        self.time = waves['time']
+        self.supply = float(np.median(self.vector('v(vddm)')))
+        self.half = self.supply / 2
+        rises, falls = clock_edges(self.time, self.vector('v(clk)'), self.supply)
+        if rises.size < len(cycles) + 1:
+            raise MeasureError(f'{rises.size} clock rises for {len(cycles)} cycles')
+        self.rises = rises
+        self.falls = [falls[falls > rise][0] for rise in rises[:len(cycles)]]
+
+    def vector(self, name):
+        try:
+            return self.waves[name]
+        except KeyError:
+            raise MeasureError(f'{name} was not saved') from None
+
+    def at(self, name, when):
+        return sample(self.time, self.vector(name), when)
+
+    def end(self, k):
+        """Sense instant of cycle k."""
+        return self.rises[k + 1] - SETTLE
+
+    def word_bits(self, word, when):
+        return [int(self.at(f'v(xmacro.xcore.xrow{word}.xcell{bit}.q)', when) > self.half)
+                for bit in range(BITS)]
+
+    def q_errors(self, k, value):
+        return sum(int(self.at(f'v(q{bit})', self.end(k)) > self.half) != (value >> bit) & 1
+                   for bit in range(BITS))
+
+    def memory_errors(self, k, memory, words=range(WORDS)):
+        wrong = 0
+        for word in words:
+            bits = self.word_bits(word, self.end(k))
+            wrong += sum(bits[bit] != (memory[word] >> bit) & 1 for bit in range(BITS))
+        return wrong
+
+
+def search_figures(run, cycles, answers):
+    errors = 0
+    times = {}
+    miss_levels = []
+    match_levels = []
+    for k, answer in enumerate(answers):
+        if answer['kind'] == 'read':
+            errors += run.q_errors(k, answer['q'])
+        if answer['kind'] != 'search':
+            continue
+        start, stop = run.falls[k], run.rises[k + 1]
+        for word in range(WORDS):
+            flag = run.at(f'v(match{word})', run.end(k)) > run.half
+            line = run.at(f'v(xmacro.xcore.xrow{word}.ml)', stop) / run.supply
+            if flag != bool(answer['match'][word]):
+                errors += 1
+            if answer['match'][word]:
+                match_levels.append(line)
+                low = extreme(run.time, run.vector(f'v(match{word})'), start, stop, np.min)
+                errors += int(low < run.half)
+            elif answer['misses'][word] == 1:
+                miss_levels.append(line)
+                fall = first_crossing(run.time, run.vector(f'v(match{word})'), run.half, -1, start, stop)
+                if fall is None:
+                    errors += 1
+                else:
+                    times[k] = max(times.get(k, 0.0), fall - start)
+    figures = {'errors': errors}
+    if times and len(times) == sum(a['kind'] == 'search' and 1 in a['misses'] for a in answers):
+        figures['time_ns'] = max(times.values()) * 1e9
+        first, again = HISTORY
+        if first in times and again in times:
+            figures['history_pct'] = abs(times[first] - times[again]) / times[again] * 100
+    if miss_levels:
+        figures['miss_vdd'] = max(miss_levels)
+    if match_levels:
+        figures['match_vdd'] = min(match_levels)
+    searches = [k for k in ENERGY_CYCLES if answers[k]['kind'] == 'search']
+    if searches and len(searches) == len(ENERGY_CYCLES):
+        total = energy(run.time, run.vector('i(vsupply)'), run.vector('v(vddm)'),
+                       run.rises[searches[0]], run.rises[searches[-1] + 1])
+        figures['energy_pj'] = total / len(searches) * 1e12
+    return figures
+
+
+def read_figures(run, cycles, answers):
+    errors = 0
+    access = []
+    previous = None
+    for k, answer in enumerate(answers):
+        if answer['kind'] != 'read':
+            continue
+        errors += run.q_errors(k, answer['q'])
+        if previous is not None:
+            for bit in range(BITS):
+                new = (answer['q'] >> bit) & 1
+                if new == (previous >> bit) & 1:
+                    continue
+                edge = first_crossing(run.time, run.vector(f'v(q{bit})'), run.half, 1 if new else -1,
+                                      run.falls[k], run.rises[k + 1])
+                if edge is None:
+                    errors += 1
+                else:
+                    access.append(edge - run.falls[k])
+        previous = answer['q']
+    figures = {'errors': errors}
+    if access:
+        figures['access_ns'] = max(access) * 1e9
+    return figures
+
+
+def compact_figures(run, cycles, answers):
+    errors = 0
+    margins = []
+    for k, (operation, answer) in enumerate(zip(cycles, answers)):
+        if answer['kind'] == 'read':
+            errors += run.q_errors(k, answer['q'])
+        if answer['kind'] != 'compact':
+            continue
+        errors += run.memory_errors(k, answer['memory'])
+        strobe = first_crossing(run.time, run.vector('v(xmacro.strobe)'), run.half, 1,
+                                run.falls[k], run.rises[k + 1])
+        valid = []
+        for bit in range(BITS):
+            split = np.abs(run.vector(f'v(xmacro.bl{bit})') - run.vector(f'v(xmacro.blb{bit})'))
+            valid.append(first_crossing(run.time, split, SENSE_SPLIT, 1, run.falls[k], run.rises[k + 1]))
+        if strobe is None or None in valid:
+            errors += 1
+        else:
+            margins.append(strobe - max(valid))
+    figures = {'errors': errors}
+    if margins and len(margins) == sum(a['kind'] == 'compact' for a in answers):
+        figures['d1_margin_ns'] = min(margins) * 1e9
+    return figures
+
+
+def handover_figures(run, cycles, answers):
+    errors = 0
+    for k, answer in enumerate(answers):
+        if answer['kind'] in ('read',):
+            errors += run.q_errors(k, answer['q'])
+        if answer['kind'] == 'search':
+            errors += sum((run.at(f'v(match{word})', run.end(k)) > run.half) != bool(answer['match'][word])
+                          for word in range(WORDS))
+    last = len(answers) - 1
+    errors += run.memory_errors(last, answers[last]['memory'])
+    return {'errors': errors}
+
+
+FIGURES = {'search': search_figures, 'read': read_figures,
+           'compact': compact_figures, 'handover': handover_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        print(f'usage: check.py {{{",".join(FIGURES)}}}', file=sys.stderr)
+        return 2
+    name = argv[1]
+    folder = Path(os.environ.get('SIGNOFF_DIR', '.'))
+    try:
+        words, cycles = SCENARIOS[name]
+        answers = expected(words, cycles)
+        run = Run(read_raw(folder / f'{name}.raw'), cycles)
+        figures = FIGURES[name](run, cycles, answers)
+    except MeasureError as error:
+        print(f'check.py {name}: {error}', file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f'{key} = {value:.6g}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))

@@ -1,0 +1,109 @@
+carm_sense latched value of a 100 mV line split in both polarities
+
+* DRIVERS
+.subckt inverter a y vdd vss wn=1 wp=2
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0
+xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0
+.ends
+
+.subckt pswitch d g s b w=1
+xp d g s b sky130_fd_pr__pfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0
+.ends
+
+vsup vdd 0 {vdd}
+
+* TIMING
+* Read 1 (BLB falls, Q = 1) strobes at 1.5 ns, read 2 (BL falls, Q = 0) at
+* 4.5 ns. Each read releases the precharge, starts the split and raises SAE
+* together, strobes 0.3 ns later and ends at 3.0 or 6.0 ns, where SAE and
+* STROBE fall and the lines are precharged again.
+vpch_in pch_in 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
+vsae_in sae_in 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0 3.0n 0 3.05n {vdd} 4.2n {vdd} 4.25n 0 6.0n 0 6.05n {vdd})
+vstrobe_in strobe_in 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 3.0n 0 3.05n {vdd} 4.5n {vdd} 4.55n 0 6.0n 0 6.05n {vdd})
+vsplit_blb_in split_blb_in 0 pwl(0 0 1.05n 0 1.1n {vdd} 3.0n {vdd} 3.05n 0)
+vsplit_bl_in split_bl_in 0 pwl(0 0 4.05n 0 4.1n {vdd} 6.0n {vdd} 6.05n 0)
+xpch_drv pch_in pch_b vdd 0 inverter wn=0.42 wp=0.84
+xsae_drv sae_in sae vdd 0 inverter wn=1 wp=2
+xstrobe_drv strobe_in strobe vdd 0 inverter wn=1 wp=2
+xsplit_blb_drv split_blb_in split_blb_b vdd 0 inverter wn=0.42 wp=0.84
+xsplit_bl_drv split_bl_in split_bl_b vdd 0 inverter wn=0.42 wp=0.84
+
+* LINES
+* 35 fF each, precharged and equalised through PMOS between reads. During a
+* read one line is held at VDD and the other at a reference 100 mV below it,
+* each through a 2 um PMOS, so the split is exactly 100 mV at every corner
+* and both lines keep a real source resistance.
+vref ref 0 {vdd - 0.1}
+xpch_bl bl pch_b vdd vdd pswitch w=2
+xpch_blb blb pch_b vdd vdd pswitch w=2
+xeq bl pch_b blb vdd pswitch w=1
+xhold_bl bl split_blb_b vdd vdd pswitch w=2
+xsplit_blb blb split_blb_b ref vdd pswitch w=2
+xhold_blb blb split_bl_b vdd vdd pswitch w=2
+xsplit_bl bl split_bl_b ref vdd pswitch w=2
+cbl bl 0 35f
+cblb blb 0 35f
+
+* SENSE STAGE
+x1 bl blb sae strobe q wback vdd 0 carm_sense
+cq q 0 10f
+cwback wback 0 3f
+.ic v(x1.held)=0 v(x1.held_b)={vdd}
+
+.option num_threads=1
+.control
+set num_threads=1
+save v(vdd) v(bl) v(blb) v(strobe) v(q) v(wback) v(x1.out) v(x1.outb)
+tran 2p 7.5n
+meas tran supply find v(vdd) at=0.5n
+let half = supply/2
+
+* PREAMP AT THE STROBE
+meas tran t_strobe_one when v(strobe)=half rise=1
+meas tran t_strobe_zero when v(strobe)=half rise=2
+meas tran out_one find v(x1.out) when v(strobe)=half rise=1
+meas tran outb_one find v(x1.outb) when v(strobe)=half rise=1
+meas tran out_zero find v(x1.out) when v(strobe)=half rise=2
+meas tran outb_zero find v(x1.outb) when v(strobe)=half rise=2
+meas tran line_one find v(blb) when v(strobe)=half rise=1
+meas tran line_zero find v(bl) when v(strobe)=half rise=2
+let split_one = out_one - outb_one
+let split_zero = outb_zero - out_zero
+let out_high = (out_one + outb_zero - abs(out_one - outb_zero))/2
+let out_low = (outb_one + out_zero + abs(outb_one - out_zero))/2
+let split = (split_one + split_zero - abs(split_one - split_zero))/2
+let line_split = supply - (line_one + line_zero + abs(line_one - line_zero))/2
+
+* LATCHED VALUES
+* Each read is judged just after its strobe and again after STROBE has
+* fallen and the lines have been precharged, just before the next strobe.
+meas tran q_one_strobed find v(q) at=2.9n
+meas tran q_one_held find v(q) at=4.45n
+meas tran wback_one find v(wback) at=4.45n
+meas tran q_zero_strobed find v(q) at=5.9n
+meas tran q_zero_held find v(q) at=7.45n
+meas tran wback_zero find v(wback) at=7.45n
+let q_one = (q_one_held gt half)
+let q_zero = (q_zero_held gt half)
+let wrong_one = (q_one_strobed lt half) + (q_one_held lt half) + (wback_one lt half)
+let wrong_zero = (q_zero_strobed gt half) + (q_zero_held gt half) + (wback_zero gt half)
+let errors = (wrong_one gt 0) + (wrong_zero gt 0)
+
+* DELAY
+meas tran t_q_rise when v(q)=half rise=1
+meas tran t_q_fall when v(q)=half fall=1
+let delay_one = t_q_rise - t_strobe_one
+let delay_zero = t_q_fall - t_strobe_zero
+let q_delay_ns = (delay_one + delay_zero + abs(delay_one - delay_zero))/2*1e9
+
+echo "out_high_v = $&out_high"
+echo "out_low_v = $&out_low"
+echo "split_v = $&split"
+echo "line_split_v = $&line_split"
+echo "q_one = $&q_one"
+echo "q_zero = $&q_zero"
+echo "q_delay_ns = $&q_delay_ns"
+echo "errors = $&errors"
+quit
+.endc
+.end
