@@ -5,7 +5,8 @@
 
 * SUPPLY AND CLOCK
 vsupply vddm 0 {vdd}
-vclock s_clk 0 pulse(0 {vdd} {t0} 50p 50p {tclk/2-50p} {tclk})
+* The clock starts high, so the input latches are open at the operating point.
+vclock s_clk 0 pulse({vdd} 0 {t0+tclk/2} 50p 50p {tclk/2-50p} {tclk})
 rclock s_clk clk 500
 
 * MACRO

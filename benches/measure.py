@@ -72,9 +72,14 @@ def energy(time, current, voltage, start, stop):
 
 
 def clock_edges(time, clock, supply):
-    """Rising and falling 50% crossings of the clock."""
+    """Rising and falling 50% crossings of the clock.
+
+    A clock that starts high opens its first cycle at the start of the run.
+    """
     half = supply / 2
     rises = crossings(time, clock, half, +1)
+    if clock[0] > half:
+        rises = np.concatenate(([time[0]], rises))
     falls = crossings(time, clock, half, -1)
     if rises.size == 0 or falls.size == 0:
         raise MeasureError('the clock never crosses half the supply')

@@ -1,5 +1,5 @@
 carm_macro read bench
-.option num_threads=1
+.option num_threads=1 klu
 .param tclk=10n t0=1n tin=0.3n tedge=100p
 
 .include $ROOT/benches/frame.sp

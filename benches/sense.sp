@@ -13,13 +13,15 @@ xp d g s b sky130_fd_pr__pfet_01v8 L=0.15 W={w} nf=1 ad={w*0.29} as={w*0.29} pd=
 vsup vdd 0 {vdd}
 
 * TIMING
-* Read 1 (BLB falls, Q = 1) strobes at 1.5 ns, read 2 (BL falls, Q = 0) at
-* 4.5 ns. Each read releases the precharge, starts the split and raises SAE
-* together, strobes 0.3 ns later and ends at 3.0 or 6.0 ns, where SAE and
-* STROBE fall and the lines are precharged again.
+* Each read releases the precharge, starts the 100 mV split and raises SAE
+* together, as the macro raises SAE with its word line. STROBE follows 0.6 ns
+* later, under the shortest SAE-to-STROBE interval of the macro (0.64 ns at
+* ff_hot in the timing_phases block run). Read 1 (BLB falls, Q = 1) strobes at
+* 1.6 ns, read 2 (BL falls, Q = 0) at 4.6 ns, and each ends at 3.0 or 6.0 ns,
+* where SAE and STROBE fall and the lines are precharged again.
 vpch_in pch_in 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
-vsae_in sae_in 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0 3.0n 0 3.05n {vdd} 4.2n {vdd} 4.25n 0 6.0n 0 6.05n {vdd})
-vstrobe_in strobe_in 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0 3.0n 0 3.05n {vdd} 4.5n {vdd} 4.55n 0 6.0n 0 6.05n {vdd})
+vsae_in sae_in 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
+vstrobe_in strobe_in 0 pwl(0 {vdd} 1.6n {vdd} 1.65n 0 3.0n 0 3.05n {vdd} 4.6n {vdd} 4.65n 0 6.0n 0 6.05n {vdd})
 vsplit_blb_in split_blb_in 0 pwl(0 0 1.05n 0 1.1n {vdd} 3.0n {vdd} 3.05n 0)
 vsplit_bl_in split_bl_in 0 pwl(0 0 4.05n 0 4.1n {vdd} 6.0n {vdd} 6.05n 0)
 xpch_drv pch_in pch_b vdd 0 inverter wn=0.42 wp=0.84

@@ -30,7 +30,7 @@ module system_top (
   localparam logic [2:0] RSP_FULL      = 3'd5;
   localparam logic [2:0] RSP_DONE      = 3'd6;
 
-  localparam int STEPS       = 15;
+  localparam int STEPS       = 16;
   localparam int TIMEOUT     = 6;   // clocks without an answer while one is owed
   localparam int CYCLE_LIMIT = 36;  // clock edges before the verdict is forced
 
@@ -80,8 +80,9 @@ module system_top (
       5'd10: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_TOKEN,  4'd0, 8'h5b, 8'h00};
       5'd11: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_SEARCH, 4'd0, 8'hc4, 8'h00};
       5'd12: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_READ,   4'd2, 8'h00, 8'h00};
-      5'd13: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_TOKEN,  4'd0, 8'h77, 8'h00};
-      5'd14: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_READ,   4'd5, 8'h00, 8'h00};
+      5'd13: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_READ,   4'd5, 8'h00, 8'h00};
+      5'd14: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_TOKEN,  4'd0, 8'h77, 8'h00};
+      5'd15: {cmd_op, cmd_addr, cmd_data, cmd_mask} = {CMD_READ,   4'd5, 8'h00, 8'h00};
       default: ;
     endcase
   end

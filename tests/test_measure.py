@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
 import check  # noqa: E402
-from measure import MeasureError, crossings, energy, first_crossing, read_raw  # noqa: E402
+from measure import MeasureError, clock_edges, crossings, energy, first_crossing, read_raw  # noqa: E402
 
 SUPPLY = 1.8
 PERIOD = 10e-9
@@ -61,6 +61,14 @@ def test_energy_of_constant_current():
 
 
 # RAW FILES
+def test_clock_starting_high_opens_a_cycle_at_zero():
+    started_high = np.where(TIME < START + PERIOD / 2, SUPPLY, clock(4))
+    rises, falls = clock_edges(TIME, started_high, SUPPLY)
+    assert rises[0] == 0
+    assert rises[1] == pytest.approx(START + PERIOD + 25e-12, abs=5e-12)
+    assert falls[0] == pytest.approx(START + PERIOD / 2 + 25e-12, abs=5e-12)
+
+
 def test_raw_file_round_trip(tmp_path):
     write_raw(tmp_path / 'a.raw', {'time': TIME[:5], 'v(x)': np.arange(5.0)})
     waves = read_raw(tmp_path / 'a.raw')

@@ -44,6 +44,7 @@ let half = vsup/2
 meas tran p_start trig v(clk) val=$&half rise=1 targ v(inlat) val=$&half rise=1
 meas tran rwl_rise trig v(clk) val=$&half fall=1 targ v(rwl) val=$&half rise=1
 meas tran d1_read trig v(clk) val=$&half fall=1 targ v(strobe) val=$&half rise=1
+meas tran sae_to_strobe trig v(sae) val=$&half rise=1 targ v(strobe) val=$&half rise=1
 meas tran p_after_read trig v(clk) val=$&half rise=2 targ v(inlat) val=$&half rise=2
 meas tran pchml_on trig v(clk) val=$&half rise=2 targ v(pchml_b) val=$&half fall=1
 meas tran flag_on trig v(clk) val=$&half rise=2 targ v(flagen) val=$&half rise=1
