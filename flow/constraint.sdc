@@ -11,7 +11,9 @@ set macro_inputs  [get_ports {match[*] q[*]}]
 set macro_outputs [get_ports {op_rd op_wr op_sr op_cp a[*] xsel[*] d[*] m[*]}]
 set_input_delay 8.0 -clock clk [get_ports {match[*]}]
 set_input_delay 9.0 -clock clk [get_ports {q[*]}]
-set_output_delay 4.0 -clock clk $macro_outputs
+# The macro's input latches close at the falling edge, so its inputs are timed
+# against that edge with 1.0 ns for the latch setup and the wire.
+set_output_delay 1.0 -clock clk -clock_fall $macro_outputs
 
 # COMMAND SIDE
 set command_inputs  [get_ports {rst_n cmd_valid cmd_op[*] cmd_addr[*] cmd_data[*] cmd_mask[*]}]

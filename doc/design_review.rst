@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read against the requirements in three passes that had no part in
+writing it, and later in a second reading of the plan alone. Each finding below
+was shown by a worked case. The table gives the failing case, its severity, the
+fix and the test or run that covers it. A run named here is one of the benches
+in ``signoff/sukmatch.toml`` unless it is called a block run, which lives in
+``benches/blocks``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - READ then SEARCH on the next clock grounds the lines while the read
+       word line is still open, so the read word is overwritten.
+     - serious
+     - The P phase starts from a replica word line below 0.2 VDD, and every
+       macro input passes a latch that stays closed until then. Bridges carry
+       the controller's clock-to-output at the corner.
+     - handover bench at every corner (row ``handover``), inputs switching
+       0.05 ns after CLK rise; the same transitions in the system bench.
+   * - R2
+     - A WRITE never makes a word valid, so a search after writes answers miss.
+     - serious
+     - WRITE at A sets N to the larger of N and A+1.
+     - logic bench (row ``logic_bench``) and the system bench, which writes
+       words 0 to 5 and searches with and without the MSB masked.
+   * - R3
+     - A transparent flag latch lets every MATCH rise at the start of E, so
+       the first 50% crossing is a glitch.
+     - serious
+     - Flag latches open late in P after match precharge. Search time is the
+       falling crossing of the one-bit-miss word.
+     - search bench: the figure after a write and a read against the figure
+       after a matched search (row ``search_history``, at most 10%); every
+       matching MATCH must stay above 50% through E (row ``search_flags``).
+   * - R4
+     - A fixed D1 chain outruns the slow-NMOS read path at fs_hot and writes
+       a wrong bit into both words of a compact.
+     - serious
+     - D1 comes from a replica bit line discharged by replica cells. DW and
+       WLEN are gated by CLK low.
+     - compact bench prints D1 minus the time the split reaches 100 mV (row
+       ``compact_d1_margin``); sense bench with 30 mismatch samples.
+   * - R5
+     - The mirror amplifier's low output stays above its latch's trip, so a 0
+       reads as 1.
+     - serious
+     - The mirror stage is a preamplifier into a latch strobed at D1. In the
+       first cut the latch is built on the preamplifier outputs and the
+       preamplifier is switched off at the strobe (see the design notes).
+     - sense bench at every corner, both polarities, 100 mV split, 30 samples
+       (row ``sense_latch``); read bench with 0x55 and 0xAA (row
+       ``read_values``). The row misses at sf_cold and is listed.
+   * - R6
+     - The search budget was scaled from the wrong slow corner.
+     - serious
+     - 0.80 ns target at tt with a wide XOR pull-down and predriven search
+       lines; fs_hot is a sign-off corner.
+     - search bench at fs_hot on the schematic. The extracted core does not
+       exist yet, so the extracted run and the ss hot crossing are listed as
+       not built.
+   * - R7
+     - The energy budget left out about 1.7 pJ of periphery.
+     - minor
+     - Every term is budgeted at 4.5 pJ, with small predrivers.
+     - search bench prints the energy per search over eight alternating
+       searches (row ``search_energy``). The four-column-masked case is not
+       built and is listed.
+   * - R8
+     - The whole sign-off ran past 30 minutes.
+     - minor
+     - Words start from .ic and every deck has a cycle cap.
+     - one whole ``signoff run`` timed on 8 cores, with the per-bench times
+       in the README.
+   * - R9
+     - At 200 MHz an ungated DW would open WL(X) in the next precharge.
+     - minor, stretch
+     - DW and WLEN gated by CLK low; the stretch row may stay unmet at the
+       slow corners.
+     - compact bench at tclk = 5 ns (row ``compact_200mhz``). The WL(X)
+       rise against CLK rise is not printed yet and is listed.
+   * - R10
+     - The kit's corner labels are reversed against its file headers.
+     - minor
+     - Corners are named as the model files behave: fs_hot has the slowest
+       NMOS, sf_cold the slowest PMOS.
+     - none beyond the corner rows.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The search rows are held on the schematic only. With 10% for
+       extraction, 2.85 ns on the schematic becomes 3.13 ns on the drawn core
+       and no row shows it.
+     - serious
+     - A configuration of kind analog for carm_core that runs the search
+       bench on its extracted netlist at every corner, with DRC and LVS of
+       the drawn core.
+     - not built: the core is not drawn yet. The configuration and its rows
+       are listed in signoff/pending.
+   * - S2
+     - MATCH and Q arrive 8 and 9 ns after the rising edge. A generic input
+       delay and any logic ahead of the first register would hide a wrong
+       capture of X.
+     - serious
+     - MATCH and Q are registered directly. The flow constrains them with
+       input delays of 8.0 and 9.0 ns, and the macro inputs with an output
+       delay against the falling edge, where the macro's input latches close.
+     - flow run (rows ``setup_slack`` and ``hold_slack``).
+   * - S3
+     - Read margin falls as temperature rises at sf, and no row holds sf at
+       85 C.
+     - serious
+     - A project row holds the read margin at sf, 1.62 V and 85 C with 30
+       samples.
+     - snm bench (row ``read_snm_sf_hot``).
