@@ -23,3 +23,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Latch kickback.** With the mirror outputs on the gates of a StrongARM latch, the strobe pulled both high-impedance outputs down by about 0.4 V, below the latch's input threshold, and the latch failed to resolve in 0.35 ns at tt. The latch is now a cross-coupled pair built on the preamplifier outputs themselves, with a foot and head switched by STROBE, so kickback has nowhere to go. The preamplifier tails are switched off at the strobe, so the latch regenerates alone, and a NAND pair into an SR latch keeps Q and WBACK through the next P phase.
 - **SAE loaded by long tail gates.** Tails of 0.5/3 um on SAE added about 28 fF a column. In the macro SAE then rose over 1 ns, the idle pull-ups fought the preamplifier, and every bit read inverted (read bench, 56 wrong bits). The long tail devices now have their gates tied high and SAE drives one short switch per column.
 - **Output common mode across the skew corners.** The mirror output level moves with the ratio of NMOS to PMOS strength. The tail length sets a compromise: at 2 um the outputs sank to 0.5 V at sf_cold and the latch could not regenerate there, at 4 um they stayed near VDD at fs_hot and the split collapsed. At 3 um the sense deck passes at tt, ss_cold, ff_hot and fs_hot over 30 mismatch samples and misses at sf_cold. This stays open in signoff/pending.
+
+## Search energy
+
+- **Energy over the limit.** The first macro search bench gave 6.20 pJ a search at tt against 6 pJ. The line drivers had been sized for 0.15 ns into a 50 fF line, far inside the search budget, and their gates and junctions toggled on every search. Drivers of 3.5 um (PMOS) and 1.5 um (NMOS) with 1 um predriver stacks bring the search bench to 5.52 pJ, while the search time at tt moves from 0.88 ns to 0.91 ns (search bench at tt, before and after).
