@@ -8,6 +8,13 @@ fix and the test or run that covers it. A run named here is one of the benches
 in ``signoff/sukmatch.toml`` unless it is called a block run, which lives in
 ``benches/blocks``.
 
+One case of the second reading did not hold and is left out of the table. It
+said that the read margin at sf falls as the cell warms. The snm bench gives
+231 mV (mean minus 3 sigma of 30 samples) at sf, 1.62 V and 85 C against 126 mV
+at sf_cold (whole signoff run of 2026-12-23), so sf_cold stays the worst read
+margin. The project row ``read_snm_sf_hot`` still holds that corner in every
+run.
+
 First review
 ------------
 
@@ -128,10 +135,3 @@ Second review
        input delays of 8.0 and 9.0 ns, and the macro inputs with an output
        delay against the falling edge, where the macro's input latches close.
      - flow run (rows ``setup_slack`` and ``hold_slack``).
-   * - S3
-     - Read margin falls as temperature rises at sf, and no row holds sf at
-       85 C.
-     - serious
-     - A project row holds the read margin at sf, 1.62 V and 85 C with 30
-       samples.
-     - snm bench (row ``read_snm_sf_hot``).

@@ -49,11 +49,49 @@ Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and ma
 
 The controller launches each operation on the rising edge. MATCH and Q are captured on the next rising edge.
 
+| carm_macro pin | dir | function |
+|---|---|---|
+| CLK | in | 100 MHz clock, 50% duty |
+| OP_RD, OP_WR, OP_SR, OP_CP | in | one-hot operation, latched in P |
+| A[3:0] | in | word address (READ, WRITE, the source N-1 of COMPACT) |
+| XSEL[15:0] | in | one-hot target X of COMPACT |
+| D[7:0], M[7:0] | in | write data or search key, and the search mask (1 masks a bit) |
+| Q[7:0] | out | read data, held through the next P |
+| MATCH[15:0] | out | match flags, valid at the next rising edge |
+| VDD, VSS | | 1.62 to 1.98 V supply |
+
 ## Results
 
-Figures come from one whole `signoff run signoff/sukmatch.toml` on 2026-12-23 (the run recorded below), all on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Figures come from one whole `signoff run signoff/sukmatch.toml` on 2026-12-23 (16 min 4 s on 8 cores), all on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| search_time | at most 3.0 ns | 0.912 | 1.4 | 0.688 | 1.17 | 1.12 | schematic | met |
+| miss_level | at most 0.3 VDD | 3.2e-06 | 2.6e-06 | 1.2e-04 | 2.0e-06 | 7.3e-05 | schematic | met |
+| match_level | at least 0.8 VDD | 1.02 | 1.01 | 1.02 | 1.02 | 1.02 | schematic | met |
+| read_access | at most 4.0 ns | 1.23 | 1.84 | 0.941 | 1.55 | 1.53 | schematic | met |
+| compact_copy | at most 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| read_snm | at least 120 mV |  | 349 (3σ) |  | 126 (3σ) | 348 (3σ) | schematic | met |
+| search_energy | at most 6.0 pJ | 5.52 |  |  |  |  | schematic | met |
+| agreement | at most 15 % | | | | | | model | pending: the model is not built |
+| function_tt | at most 0 errors | 0 |  |  |  |  | schematic | met |
+| function | at most 0 errors | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| logic_bench | at most 0 failures | 0 |  |  |  |  | logic and flow | met |
+| logic_reset | at most 0 outputs | 0 |  |  |  |  | logic and flow | met |
+| route_violations | at most 0 violations | 0 |  |  |  |  | logic and flow | met |
+| setup_slack | at least 0 ns | 0.951 |  |  |  |  | logic and flow | met |
+| hold_slack | at least 0 ns | 0.167 |  |  |  |  | logic and flow | met |
+| compact_200mhz | at most 0 bits (stretch) | 0 | 32.0 | 0 | 20.0 | 0 | schematic | missed at ss_cold and sf_cold (stretch, gates nothing) |
+| search_time_2ns | at most 2.0 ns (stretch) | 0.912 | 1.4 | 0.688 | 1.17 | 1.12 | schematic | met |
+| handover | at most 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| sense_latch | at most 0 bits | 0 (worst of 30) | 0 (worst of 30) | 0 (worst of 30) | 1 in 28 of 30 | 0 (worst of 30) | schematic | missed at sf_cold, listed |
+| read_snm_sf_hot | at least 120 mV |  |  |  | 231 (3σ, at 85 C) |  | schematic | met |
+| search_flags | at most 0 flags | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| search_history | at most 10 % | 0.337 | 0.396 | 0.224 | 0.347 | 0.207 | schematic | met |
+| read_values | at most 0 bits | 0 | 0 | 0 | 0 | 0 | schematic | met |
+| compact_d1_margin | at least 0 ns | 0.466 | 0.686 | 0.367 | 0.569 | 0.563 | schematic | met |
+
+The rows handover, sense_latch, read_snm_sf_hot, search_flags, search_history, read_values and compact_d1_margin are the project's own, and every other limit is the specification's. Mismatch rows show the mean minus 3 sigma (3σ) or the worst of their 30 fixed-seed samples. The match level of a full match reads 1.01 to 1.02 VDD, so the match line ends slightly above the supply at the sense instant.
 
 The stretch row compact_200mhz misses at ss_cold and sf_cold (32 wrong bits) and gates nothing. Every unmet item, and every part not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -72,4 +110,18 @@ make test
 
 CI runs `bash .ci/run`, which installs what it uses, builds every view, runs the tests and runs `signoff run` on each configuration in `signoff/`.
 
-RUN_TIMES
+## Run times
+
+CPU time of each bench at tt, one `signoff sim` process each (2026-12-23), and of the whole sign-off run:
+
+| bench | CPU at tt | content |
+|---|---|---|
+| search | 206 s | 12 cycles: write, read, searches with and without the MSB masked, eight alternating searches |
+| read | 101 s | 4 cycles |
+| compact | 274 s | two runs of 8 cycles, at 100 MHz and at 200 MHz |
+| handover | 182 s | 10 cycles |
+| system | 560 s | 36 cycles with the controller in co-simulation |
+| snm | 1.3 s | one mismatch sample |
+| sense | 2.0 s | one mismatch sample |
+| flow | 398 s | stock OpenROAD flow and timing at both corners, 2 min 42 s wall |
+| whole `signoff run` | 114.6 min | 16 min 4 s wall on 8 cores |

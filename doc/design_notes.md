@@ -23,9 +23,9 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Latch kickback.** With the mirror outputs on the gates of a StrongARM latch, the strobe pulled both high-impedance outputs down by about 0.4 V, below the latch's input threshold, and the latch failed to resolve in 0.35 ns at tt. The latch is now a cross-coupled pair built on the preamplifier outputs themselves, with a foot and head switched by STROBE, so kickback has nowhere to go. The preamplifier tails are switched off at the strobe, so the latch regenerates alone, and a NAND pair into an SR latch keeps Q and WBACK through the next P phase.
 - **SAE loaded by long tail gates.** Tails of 0.5/3 um on SAE added about 28 fF a column. In the macro SAE then rose over 1 ns, the idle pull-ups fought the preamplifier, and every bit read inverted (read bench, 56 wrong bits). The long tail devices now have their gates tied high and SAE drives one short switch per column.
 - **Output common mode across the skew corners.** The mirror output level moves with the ratio of NMOS to PMOS strength, so the latch sees a low common mode at sf_cold (fast NMOS, slow PMOS, cold) and a high one at fs_hot. The sense_latch row misses at sf_cold and stays in signoff/pending. Attempts, each run as the sense bench with 30 mismatch samples at every corner:
-  1. Tails of 0.42/2 um on SAE, latch on the preamplifier outputs, preamplifier off at the strobe: 21 of 30 samples fail at sf_cold, where both outputs sink to about 0.5 V and the latch cannot regenerate. The other corners pass.
+  1. Tails of 0.42/2 um on SAE, latch on the preamplifier outputs, preamplifier off at the strobe: at least 21 of 30 samples fail at sf_cold, where both outputs sink to about 0.5 V and the latch cannot regenerate. The other corners pass.
   2. Tails of 0.5/3 um on SAE: 2 of 30 samples fail at sf_cold, the best figure so far, but the SAE load broke the macro read (see above), so this sizing was not kept.
-  3. Tails of 0.5/3 um with their gates tied high and SAE on one short switch (the current design): 18 of 30 samples fail at sf_cold, reading a 0 with both outputs near 0.65 V and a 0.1 V split. tt, ss_cold, ff_hot and fs_hot pass.
+  3. Tails of 0.5/3 um with their gates tied high and SAE on one short switch (the current design): 28 of 30 samples fail at sf_cold (whole signoff run of 2026-12-23), reading a 0 with both outputs near 0.65 V and a 0.1 V split. tt, ss_cold, ff_hot and fs_hot pass.
   4. As 3, with the mirror gates held low while idle so the high side starts with its mirror on: 30 of 30 fail at sf_cold and 20 of 30 at ss_cold, so it was undone.
 
   The next step is a tail current that tracks the PMOS, or a latch whose regeneration does not depend on the common mode.
