@@ -81,7 +81,7 @@ Berr_code err_code 0 V=(v(err0)+2*v(err1)+4*v(err2)+8*v(err3)+16*v(err4)+32*v(er
 
 .control
 set num_threads=1
-save v(clk) v(vddm) v(done) v(err_code) v(q0) v(match0) v(op_sr)
+save v(vddm) v(done) v(err_code)
 tran 25p 360n
 let half = v(vddm)[0] / 2
 let t_done = -1

@@ -60,7 +60,6 @@ def test_energy_of_constant_current():
     assert energy(TIME, current, voltage, 10e-9, 12e-9) == pytest.approx(3.6e-12, rel=1e-6)
 
 
-# RAW FILES
 def test_clock_starting_high_opens_a_cycle_at_zero():
     started_high = np.where(TIME < START + PERIOD / 2, SUPPLY, clock(4))
     rises, falls = clock_edges(TIME, started_high, SUPPLY)
@@ -69,6 +68,7 @@ def test_clock_starting_high_opens_a_cycle_at_zero():
     assert falls[0] == pytest.approx(START + PERIOD / 2 + 25e-12, abs=5e-12)
 
 
+# RAW FILES
 def test_raw_file_round_trip(tmp_path):
     write_raw(tmp_path / 'a.raw', {'time': TIME[:5], 'v(x)': np.arange(5.0)})
     waves = read_raw(tmp_path / 'a.raw')

@@ -17,7 +17,7 @@ C {lab_pin.sym} 120 70 2 0 {name=l1001 lab=mirror_one}
 C {lab_pin.sym} 80 100 0 0 {name=l1002 lab=BL}
 C {lab_pin.sym} 120 130 2 0 {name=l1003 lab=tail_one}
 C {lab_pin.sym} 120 100 2 0 {name=l1004 lab=VSS}
-T {input: 0.3 um2 keeps offset near 10 mV sigma} 180 80 0 0 0.2 0.2 {}
+T {input: 0.3 um2 of gate for a low offset} 180 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 70 2 0 {name=l1005 lab=out}
 C {lab_pin.sym} 440 100 0 0 {name=l1006 lab=BLB}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 840 70 2 0 {name=l1009 lab=VDD}
 C {lab_pin.sym} 800 100 0 0 {name=l1010 lab=mirror_one}
 C {lab_pin.sym} 840 130 2 0 {name=l1011 lab=mirror_one}
 C {lab_pin.sym} 840 100 2 0 {name=l1012 lab=VDD}
-T {mirror diode: wide, so 10 uA needs little gate drive} 900 80 0 0 0.2 0.2 {}
+T {mirror diode: wide, so it needs little gate drive} 900 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 100 0 0 {name=M4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 70 2 0 {name=l1013 lab=VDD}
 C {lab_pin.sym} 1160 100 0 0 {name=l1014 lab=mirror_one}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 1560 70 2 0 {name=l1017 lab=tail_one}
 C {lab_pin.sym} 1520 100 0 0 {name=l1018 lab=VDD}
 C {lab_pin.sym} 1560 130 2 0 {name=l1019 lab=tail_enable}
 C {lab_pin.sym} 1560 100 2 0 {name=l1020 lab=VSS}
-T {tail: L 3 keeps about 15 uA, so the outputs stay above 1.0 V at sf_cold; its gate is tied high to keep SAE light} 1620 80 0 0 0.2 0.2 {}
+T {tail: L 3 trades the output level at sf_cold against fs_hot; its gate is tied high to keep SAE light} 1620 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 290 2 0 {name=l1001 lab=foot}
 C {lab_pin.sym} 80 320 0 0 {name=l1002 lab=STROBE}
 C {lab_pin.sym} 120 350 2 0 {name=l1003 lab=VSS}
 C {lab_pin.sym} 120 320 2 0 {name=l1004 lab=VSS}
-T {latch foot: resolves 0.2 V in 0.1 ns} 180 300 0 0 0.2 0.2 {}
+T {latch foot: twice a pull-down, so the foot does not slow regeneration} 180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 290 2 0 {name=l1005 lab=out}
 C {lab_pin.sym} 440 320 0 0 {name=l1006 lab=outb}

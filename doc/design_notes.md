@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and fix. Figures name the run that made them.
+Failures met while building the first cut, each with its cause and fix. Figures name the bench or block run that made them, and all come from the schematic with estimated wire loads, at tt unless a corner is named.
 
 ## Netlists
 
