@@ -1,3 +1,4 @@
+PYTHON_EXE ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = carm_cell carm_mlsense carm_prewr carm_sense carm_predec carm_wldrv carm_replica carm_timing
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
@@ -6,7 +7,7 @@ STIMULI = $(SCENARIOS:%=build/benches/%.stim)
 
 .PHONY: all netlists stimuli rtl test clean
 
-all: netlists stimuli rtl cosim
+all: netlists build/spice/carm_core.spice layout stimuli rtl cosim
 
 test:
 	python3 -m pytest -q tests
@@ -19,10 +20,25 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.ends' $@ || (echo "$@: netlist cut off" && rm -f $@ && false)
 
+# CORE SCHEMATIC
+# The SPICE that LVS compares with the drawn core, and that the benches use where
+# the core is simulated on its schematic. It holds no wire load.
+build/spice/carm_core.spice: spice/carm_row.sp spice/carm_core.sp
+	@mkdir -p build/spice
+	cat $^ > $@
+
+# LAYOUT
+.PHONY: layout
+layout: build/layout/carm_core.gds
+
+build/layout/carm_core.gds: layout/carm_core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/carm_core.py $@
+
 # BENCH STIMULI
 stimuli: $(STIMULI)
 
-build/benches/%.stim: benches/stimulus.py benches/scenarios.py
+build/benches/%.stim: benches/stimulus.py benches/scenarios.py tests/cases/%.toml
 	python3 benches/stimulus.py $* build/benches
 
 clean:

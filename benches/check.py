@@ -8,12 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, clock_edges, energy, extreme, first_crossing, read_raw, sample  # noqa: E402
-from scenarios import ENERGY_CYCLES, HISTORY, SCENARIOS, expected  # noqa: E402
+from scenarios import ScenarioError, expected, load  # noqa: E402
 
 WORDS = 16
 BITS = 8
 SETTLE = 20e-12       # sample this long before the sense instant
 SENSE_SPLIT = 0.1     # line split that the sense amplifier resolves over mismatch, V
+WL_CLOSED = 0.1       # word line closed below this share of the supply
 
 
 class Run:
@@ -57,7 +58,7 @@ class Run:
         return wrong
 
 
-def search_figures(run, cycles, answers):
+def search_figures(run, cycles, answers, ranges):
     errors = 0
     times = {}
     miss_levels = []
@@ -87,22 +88,32 @@ def search_figures(run, cycles, answers):
     figures = {'errors': errors}
     if times and len(times) == sum(a['kind'] == 'search' and 1 in a['misses'] for a in answers):
         figures['time_ns'] = max(times.values()) * 1e9
-        first, again = HISTORY
-        if first in times and again in times:
-            figures['history_pct'] = abs(times[first] - times[again]) / times[again] * 100
+        if 'history' in ranges:
+            first, again = ranges['history']
+            if first in times and again in times:
+                figures['history_pct'] = abs(times[first] - times[again]) / times[again] * 100
     if miss_levels:
         figures['miss_vdd'] = max(miss_levels)
     if match_levels:
         figures['match_vdd'] = min(match_levels)
-    searches = [k for k in ENERGY_CYCLES if answers[k]['kind'] == 'search']
-    if searches and len(searches) == len(ENERGY_CYCLES):
-        total = energy(run.time, run.vector('i(vsupply)'), run.vector('v(vddm)'),
-                       run.rises[searches[0]], run.rises[searches[-1] + 1])
-        figures['energy_pj'] = total / len(searches) * 1e12
+    for key in ('energy', 'energy_masked'):
+        if key in ranges:
+            value = search_energy(run, answers, *ranges[key])
+            if value is not None:
+                figures[f'{key}_pj'] = value * 1e12
     return figures
 
 
-def read_figures(run, cycles, answers):
+def search_energy(run, answers, first, last):
+    """Supply energy per search over cycles first to last, all of them searches."""
+    if not all(answers[k]['kind'] == 'search' for k in range(first, last + 1)):
+        return None
+    total = energy(run.time, run.vector('i(vsupply)'), run.vector('v(vddm)'),
+                   run.rises[first], run.rises[last + 1])
+    return total / (last - first + 1)
+
+
+def read_figures(run, cycles, answers, ranges):
     errors = 0
     access = []
     previous = None
@@ -128,9 +139,10 @@ def read_figures(run, cycles, answers):
     return figures
 
 
-def compact_figures(run, cycles, answers):
+def compact_figures(run, cycles, answers, ranges):
     errors = 0
     margins = []
+    closings = []
     for k, (operation, answer) in enumerate(zip(cycles, answers)):
         if answer['kind'] == 'read':
             errors += run.q_errors(k, answer['q'])
@@ -147,13 +159,25 @@ def compact_figures(run, cycles, answers):
             errors += 1
         else:
             margins.append(strobe - max(valid))
+
+        # WL(X) must be closed before the next P grounds or precharges the lines.
+        target = run.vector(f'v(xmacro.wl{operation[2]})')
+        opened = first_crossing(run.time, target, run.half, 1, run.falls[k], run.rises[k + 1])
+        closed = None if opened is None else first_crossing(run.time, target, WL_CLOSED * run.supply, -1, opened)
+        if closed is None:
+            errors += 1
+        else:
+            closings.append(run.rises[k + 1] - closed)
     figures = {'errors': errors}
-    if margins and len(margins) == sum(a['kind'] == 'compact' for a in answers):
+    compacts = sum(a['kind'] == 'compact' for a in answers)
+    if margins and len(margins) == compacts:
         figures['d1_margin_ns'] = min(margins) * 1e9
+    if closings and len(closings) == compacts:
+        figures['wlx_closed_ns'] = min(closings) * 1e9
     return figures
 
 
-def handover_figures(run, cycles, answers):
+def handover_figures(run, cycles, answers, ranges):
     errors = 0
     for k, answer in enumerate(answers):
         if answer['kind'] in ('read',):
@@ -177,11 +201,11 @@ def main(argv):
     name = argv[1]
     folder = Path(os.environ.get('SIGNOFF_DIR', '.'))
     try:
-        words, cycles = SCENARIOS[name]
+        words, cycles, ranges = load(name)
         answers = expected(words, cycles)
         run = Run(read_raw(folder / f'{name}.raw'), cycles)
-        figures = FIGURES[name](run, cycles, answers)
-    except MeasureError as error:
+        figures = FIGURES[name](run, cycles, answers, ranges)
+    except (MeasureError, ScenarioError) as error:
         print(f'check.py {name}: {error}', file=sys.stderr)
         return 1
     for key, value in figures.items():

@@ -1,8 +1,3 @@
-.include $ROOT/spice/carm_row.sp
-.include $ROOT/spice/carm_core.sp
-.include $ROOT/spice/carm_column.sp
-.include $ROOT/spice/carm_macro.sp
-
 * SUPPLY AND CLOCK
 vsupply vddm 0 {vdd}
 * The clock starts high, so the input latches are open at the operating point.

@@ -2,6 +2,7 @@ carm_macro hand-over bench
 .option num_threads=1 klu
 .param tclk=10n t0=1n tin=0.05n tedge=100p
 
+.include $ROOT/benches/levels.sp
 .include $ROOT/benches/frame.sp
 
 * PINS AND WORDS

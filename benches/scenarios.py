@@ -1,52 +1,56 @@
-"""Stored words and operation sequences of the macro benches."""
+"""Stored words and operation sequences of the macro benches, read from tests/cases."""
+import tomllib
+from pathlib import Path
 
-KEY = 0x5A
+CASES = Path(__file__).resolve().parents[1] / 'tests' / 'cases'
+NAMES = ('search', 'read', 'compact', 'handover')
+WORDS = 16
+BITS = 8
+ARITY = {'write': 2, 'read': 1, 'search': 2, 'compact': 2, 'nop': 0}
 
-# SEARCH
-# Word 15 misses KEY in bit 7 only and word 14 misses its complement in bit 7 only,
-# so every search has one full match and one single-bit miss.
-SEARCH_WORDS = [KEY, KEY ^ 0xFF, 0x00, 0x0F, 0xFF, 0xF0, 0x33, 0xCC,
-                0x3C, 0xC3, 0x66, 0x99, 0x11, 0x88, (KEY ^ 0xFF) ^ 0x80, KEY ^ 0x80]
 
-SEARCH_CYCLES = ([('write', 3, 0x0F), ('read', 3), ('search', KEY, 0x00), ('search', KEY, 0x80)]
-                 + [('search', KEY if k % 2 == 0 else KEY ^ 0xFF, 0x00) for k in range(8)])
+class ScenarioError(Exception):
+    pass
 
-# The third search repeats the first after one in which both test words matched.
-HISTORY = (2, 4)
-ENERGY_CYCLES = range(4, 12)
 
-# READ
-READ_WORDS = [0x55, 0xAA] + [0x00] * 13 + [0x55]
+def load(name, folder=CASES):
+    """Words, cycles and the cycle ranges that a bench measures, checked for shape."""
+    path = Path(folder) / f'{name}.toml'
+    try:
+        with open(path, 'rb') as handle:
+            case = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ScenarioError(f'{path}: {error}') from error
+    words = case.get('words')
+    if not isinstance(words, list) or len(words) != WORDS or not all(_byte(w) for w in words):
+        raise ScenarioError(f'{path}: words must be {WORDS} values from 0 to 255')
+    cycles = []
+    for number, operation in enumerate(case.get('cycles', [])):
+        if (not isinstance(operation, list) or not operation or operation[0] not in ARITY
+                or len(operation) != ARITY[operation[0]] + 1):
+            raise ScenarioError(f'{path}: cycle {number} is not an operation: {operation!r}')
+        kind, *fields = operation
+        if kind in ('read', 'write', 'compact') and not 0 <= fields[0] < WORDS:
+            raise ScenarioError(f'{path}: cycle {number} has no word {fields[0]}')
+        if kind == 'compact' and not 0 <= fields[1] < WORDS:
+            raise ScenarioError(f'{path}: cycle {number} has no target word {fields[1]}')
+        if kind in ('write', 'search') and not all(_byte(f) for f in fields[-2 if kind == 'search' else -1:]):
+            raise ScenarioError(f'{path}: cycle {number} has a value outside a byte')
+        cycles.append(tuple(operation))
+    if not cycles:
+        raise ScenarioError(f'{path}: no cycles')
+    ranges = {}
+    for key in ('history', 'energy', 'energy_masked'):
+        if key in case:
+            first, last = case[key]
+            if not 0 <= first < last < len(cycles):
+                raise ScenarioError(f'{path}: {key} must be two cycles in order')
+            ranges[key] = (first, last)
+    return list(words), cycles, ranges
 
-READ_CYCLES = [('read', 0), ('read', 1), ('read', 15), ('read', 1)]
 
-# COMPACT
-# Pairs of (N-1, X): alternating, all-ones and all-zeros data, first with X next to
-# N-1, then far from it.
-COMPACT_WORDS = [0x00, 0xFF, 0xAA, 0x55, 0x0F, 0xF0, 0x00, 0x00,
-                 0x33, 0xCC, 0x00, 0x00, 0xFF, 0x00, 0x55, 0xAA]
-
-COMPACT_CYCLES = [('compact', 15, 14), ('compact', 1, 0), ('compact', 6, 5),
-                  ('compact', 12, 2), ('compact', 3, 13), ('compact', 10, 4),
-                  ('read', 14), ('read', 0)]
-
-# HANDOVER
-# Each of READ, WRITE and COMPACT is followed by a SEARCH, which grounds every line
-# while the earlier word line may still be open; the words are read back at the end.
-HANDOVER_WORDS = [0x96, 0x69, 0x00, 0xFF, 0x3C, 0xC3, 0x5A, 0xA5,
-                  0x0F, 0xF0, 0x33, 0xCC, 0x55, 0xAA, 0x81, 0x7E]
-
-HANDOVER_CYCLES = [('read', 0), ('search', 0x00, 0x00),
-                   ('write', 1, 0xA5), ('search', 0xFF, 0x00),
-                   ('compact', 5, 4), ('search', 0x0F, 0xF0),
-                   ('read', 0), ('read', 1), ('read', 4), ('read', 5)]
-
-SCENARIOS = {
-    'search': (SEARCH_WORDS, SEARCH_CYCLES),
-    'read': (READ_WORDS, READ_CYCLES),
-    'compact': (COMPACT_WORDS, COMPACT_CYCLES),
-    'handover': (HANDOVER_WORDS, HANDOVER_CYCLES),
-}
+def _byte(value):
+    return isinstance(value, int) and not isinstance(value, bool) and 0 <= value <= 0xFF
 
 
 def expected(words, cycles):

@@ -2,6 +2,7 @@ carm_macro search bench
 .option num_threads=1 klu
 .param tclk=10n t0=1n tin=0.3n tedge=100p
 
+.include $ROOT/benches/levels.sp
 .include $ROOT/benches/frame.sp
 
 * PINS AND WORDS
@@ -9,7 +10,7 @@ carm_macro search bench
 .include $ROOT/build/benches/search.ic
 .include $ROOT/build/benches/search.save
 
-.tran 25p {t0+12*tclk+0.5n}
+.tran 25p {t0+15*tclk+0.5n}
 .control
 set num_threads=1
 run

@@ -63,24 +63,23 @@ def butterfly_snm(q_forced, qb_forced):
     u = np.linspace(low, high, GRID_POINTS)
     separation = np.interp(u, u_b, v_b) - np.interp(u, u_a, v_a)
 
-    # eyes lie either side of the metastable crossing
+    # Each stored state keeps its eye up to the nearest metastable point, where the
+    # separation rises through zero. Mismatch can fold the curves together near the
+    # middle and add a third stable point between two metastable ones, so the eyes
+    # of the stored states end at the first and the last metastable point.
     sign = np.sign(separation)
     for i in range(1, len(sign)):
         if sign[i] == 0:
             sign[i] = sign[i - 1]
     crossings = np.nonzero(sign[1:] * sign[:-1] < 0)[0] + 1
-    bounds = [0] + list(crossings) + [len(u)]
-    best = 0.0
-    for k, crossing in enumerate(crossings, start=1):
-        # The separation rises through zero where the loop gain exceeds one and falls
-        # where it is below one, so only a rising crossing is the metastable point.
-        if sign[crossing] < 0:
-            continue
-        before = -np.min(separation[bounds[k - 1]:crossing])
-        after = np.max(separation[crossing:bounds[k + 1]])
-        best = max(best, min(before, after))
-    if best <= 0.0:
+    metastable = [crossing for crossing in crossings if sign[crossing] > 0]
+    if not metastable:
         raise ValueError(f"no metastable crossing among {len(crossings)}, the butterfly has one eye")
+    before = -np.min(separation[:metastable[0]])
+    after = np.max(separation[metastable[-1]:])
+    best = min(before, after)
+    if best <= 0.0:
+        raise ValueError("an eye of the butterfly is closed")
     return best / np.sqrt(2.0)
 
 

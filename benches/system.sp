@@ -4,6 +4,7 @@ sukmatch system bench: the controller in co-simulation around the transistor mac
 * Clock-to-output of the controller's sky130_fd_sc_hd flops at the corner's supply
 .param tco={vdd > 1.9 ? 0.17n : (vdd > 1.7 ? 0.27n : 0.61n)}
 
+.include $ROOT/benches/levels.sp
 .include $ROOT/benches/frame.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -35,24 +35,4 @@ xrow14 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 W
 xrow15 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 WL15 MATCH15 PCHML_B
 + FLAGEN VDD VSS carm_row
 
-* WIRE LOADS
-* 16 rows of 4.0 um at 0.15 fF/um
-cbl0 BL0 VSS 9.6f
-cblb0 BLB0 VSS 9.6f
-cbl1 BL1 VSS 9.6f
-cblb1 BLB1 VSS 9.6f
-cbl2 BL2 VSS 9.6f
-cblb2 BLB2 VSS 9.6f
-cbl3 BL3 VSS 9.6f
-cblb3 BLB3 VSS 9.6f
-cbl4 BL4 VSS 9.6f
-cblb4 BLB4 VSS 9.6f
-cbl5 BL5 VSS 9.6f
-cblb5 BLB5 VSS 9.6f
-cbl6 BL6 VSS 9.6f
-cblb6 BLB6 VSS 9.6f
-cbl7 BL7 VSS 9.6f
-cblb7 BLB7 VSS 9.6f
-cpchml PCHML_B VSS 9.6f
-cflagen FLAGEN VSS 9.6f
 .ends

@@ -44,27 +44,6 @@ xcore BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 WL
 + carm_core
 
 * WIRE LOADS
-* replica lines as the real ones, with 5 fF standing for the column periphery on the bit line
-crwl RWL VSS 6f
-crbl RBL VSS 14.6f
-* column controls across 8 columns of 5.0 um, row controls across 16 rows of 4.0 um
-cpch PCH_B VSS 6f
-cgnd GND_BL VSS 6f
-csen SEN VSS 6f
-cwde WDE VSS 6f
-cselwb SELWB VSS 6f
-csae SAE VSS 6f
-cstrobe STROBE VSS 6f
-cwlen WLEN VSS 9.6f
-cdw DW VSS 9.6f
-* INLAT reaches the columns, the decoder and every row
-cinlat INLAT VSS 16f
-cpa0 PA0 VSS 9.6f
-cpb0 PB0 VSS 9.6f
-cpa1 PA1 VSS 9.6f
-cpb1 PB1 VSS 9.6f
-cpa2 PA2 VSS 9.6f
-cpb2 PB2 VSS 9.6f
-cpa3 PA3 VSS 9.6f
-cpb3 PB3 VSS 9.6f
+xloads RWL RBL PCH_B GND_BL SEN WDE SELWB SAE STROBE WLEN DW INLAT PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VSS
++ carm_macro_loads
 .ends

@@ -10,8 +10,4 @@ xcell6 BL6 BLB6 WL ML VDD VSS carm_cell
 xcell7 BL7 BLB7 WL ML VDD VSS carm_cell
 xmlsense ML PCHML_B FLAGEN MATCH VDD VSS carm_mlsense
 
-* WIRE LOADS
-* 8 cells of 5.0 um at 0.15 fF/um
-cwl WL VSS 6f
-cml ML VSS 6f
 .ends

@@ -107,7 +107,7 @@ def test_read_access_known_answer():
     cycles = [('read', 0), ('read', 1)]
     answers = [{'kind': 'read', 'q': 0x00}, {'kind': 'read', 'q': 0x01}]
     run = check.Run(read_waves(1.0e-9), cycles)
-    figures = check.read_figures(run, cycles, answers)
+    figures = check.read_figures(run, cycles, answers, {})
     assert figures['errors'] == 0
     assert figures['access_ns'] == pytest.approx(1.05, abs=0.01)
 
@@ -115,7 +115,7 @@ def test_read_access_known_answer():
 def test_read_access_swapped_edge_is_an_error():
     cycles = [('read', 0), ('read', 1)]
     answers = [{'kind': 'read', 'q': 0x01}, {'kind': 'read', 'q': 0x00}]
-    figures = check.read_figures(check.Run(read_waves(1.0e-9), cycles), cycles, answers)
+    figures = check.read_figures(check.Run(read_waves(1.0e-9), cycles), cycles, answers, {})
     assert figures['errors'] > 0
 
 
@@ -146,25 +146,24 @@ def search_answers():
 
 
 @pytest.mark.parametrize('first, second', [(0.4e-9, 0.8e-9), (0.8e-9, 0.4e-9)])
-def test_search_time_is_the_worst_in_either_order(first, second, monkeypatch):
-    monkeypatch.setattr(check, 'ENERGY_CYCLES', range(0, 2))
-    monkeypatch.setattr(check, 'HISTORY', (0, 1))
+def test_search_time_is_the_worst_in_either_order(first, second):
     cycles = [('search', 0, 0), ('search', 0, 0)]
     run = check.Run(search_waves(first, second), cycles)
-    figures = check.search_figures(run, cycles, search_answers())
+    ranges = {'energy': (0, 1), 'history': (0, 1), 'energy_masked': (1, 1)}
+    figures = check.search_figures(run, cycles, search_answers(), ranges)
     assert figures['errors'] == 0
     assert figures['time_ns'] == pytest.approx(0.8, abs=0.01)
     assert figures['history_pct'] == pytest.approx(abs(first - second) / second * 100, rel=0.02)
     assert figures['match_vdd'] == pytest.approx(0.95, abs=1e-3)
     assert figures['energy_pj'] == pytest.approx(1e-4 * SUPPLY * PERIOD * 1e12, rel=0.01)
+    assert figures['energy_masked_pj'] == pytest.approx(1e-4 * SUPPLY * PERIOD * 1e12, rel=0.01)
 
 
-def test_search_without_the_miss_has_no_time(monkeypatch):
-    monkeypatch.setattr(check, 'ENERGY_CYCLES', range(0, 2))
+def test_search_without_the_miss_has_no_time():
     cycles = [('search', 0, 0), ('search', 0, 0)]
     waves = search_waves(0.4e-9, 0.4e-9)
     waves['v(match1)'] = np.full(TIME.size, SUPPLY)
-    figures = check.search_figures(check.Run(waves, cycles), cycles, search_answers())
+    figures = check.search_figures(check.Run(waves, cycles), cycles, search_answers(), {'energy': (0, 1)})
     assert 'time_ns' not in figures
     assert figures['errors'] >= 2
 
@@ -174,4 +173,43 @@ def test_missing_vector_fails():
     waves = read_waves(1e-9)
     del waves['v(q3)']
     with pytest.raises(MeasureError):
-        check.read_figures(check.Run(waves, cycles), cycles, [{'kind': 'read', 'q': 0}] * 2)
+        check.read_figures(check.Run(waves, cycles), cycles, [{'kind': 'read', 'q': 0}] * 2, {})
+
+
+# COMPACT WORD-LINE CLOSING
+def compact_waves(closing):
+    """One compact of word 1 into word 0, all words 0; WL(0) is below 10% closing after the next rise."""
+    waves = {'time': TIME, 'v(clk)': clock(2), 'v(vddm)': np.full(TIME.size, SUPPLY)}
+    fall = START + PERIOD / 2 + 25e-12
+    rise = START + PERIOD + 25e-12
+    waves['v(xmacro.strobe)'] = ramp([(0, 0), (fall + 1e-9, 0), (fall + 1.05e-9, SUPPLY)])
+    for bit in range(8):
+        waves[f'v(xmacro.bl{bit})'] = np.full(TIME.size, SUPPLY)
+        waves[f'v(xmacro.blb{bit})'] = ramp([(0, SUPPLY), (fall + 0.3e-9, SUPPLY), (fall + 0.7e-9, 0)])
+    for word in range(16):
+        waves[f'v(xmacro.wl{word})'] = np.zeros(TIME.size)
+        for bit in range(8):
+            waves[f'v(xmacro.xcore.xrow{word}.xcell{bit}.q)'] = np.zeros(TIME.size)
+    # falls from 100% to 10% over 0.09 ns, ending at the rise plus closing
+    waves['v(xmacro.wl0)'] = ramp([(0, 0), (fall + 1.5e-9, 0), (fall + 1.6e-9, SUPPLY),
+                                   (rise + closing - 0.09e-9, SUPPLY), (rise + closing + 0.01e-9, 0)])
+    return waves
+
+
+@pytest.mark.parametrize('closing', [0.3e-9, -0.2e-9])
+def test_compact_word_line_closing_known_answer(closing):
+    cycles = [('compact', 1, 0)]
+    answers = [{'kind': 'compact', 'q': 0, 'memory': [0] * 16}]
+    figures = check.compact_figures(check.Run(compact_waves(closing), cycles), cycles, answers, {})
+    assert figures['errors'] == 0
+    assert figures['wlx_closed_ns'] == pytest.approx(-closing * 1e9, abs=0.005)
+    assert figures['d1_margin_ns'] > 0
+
+
+def test_compact_word_line_never_opened_is_an_error():
+    cycles = [('compact', 1, 0)]
+    answers = [{'kind': 'compact', 'q': 0, 'memory': [0] * 16}]
+    waves = compact_waves(0.3e-9)
+    waves['v(xmacro.wl0)'] = np.zeros(TIME.size)
+    figures = check.compact_figures(check.Run(waves, cycles), cycles, answers, {})
+    assert figures['errors'] == 1 and 'wlx_closed_ns' not in figures

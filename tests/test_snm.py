@@ -58,6 +58,26 @@ def test_smaller_eye_in_either_order(first, second):
     assert margin == pytest.approx(expected, abs=0.005)
 
 
+def folded(bump):
+    """Inverter that falls steeply to 1.0 V, then with a gain of one to 0.25 V.
+
+    Two such curves lie on each other along the gain-of-one stretch, so a bump of a
+    few mV on one of them adds a stable point and a second metastable point there.
+    """
+    base = np.interp(SWEEP, [0.0, 0.6, 0.65, 1.4, VDD + 0.1], [VDD, VDD, 1.0, 0.25, 0.2])
+    return base + np.where(abs(SWEEP - 0.9) < 0.2, bump * np.sin(2 * np.pi * (SWEEP - 0.9) / 0.2), 0.0)
+
+
+def test_folded_middle_keeps_the_stored_eyes():
+    # The extra lobes in the middle are 10 mV high, while the eyes of the stored
+    # states are as wide as without the bump.
+    plain = snm.butterfly_snm((SWEEP, folded(0.0)), (SWEEP, folded(0.0)))
+    for first, second in ((folded(0.0), folded(0.01)), (folded(0.01), folded(0.0))):
+        margin = snm.butterfly_snm((SWEEP, first), (SWEEP, second))
+        assert margin == pytest.approx(plain, abs=0.005)
+    assert plain > 0.3
+
+
 def test_script_prints_figure(tmp_path):
     write_curves(tmp_path, step(1.2), step(0.9))
     result = run(tmp_path)

@@ -10,24 +10,24 @@ C {ipin.sym} -200 -340 0 0 {name=p3 lab=WL}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=ML}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 2 0 {name=l1 lab=q}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 120 130 2 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 100 2 0 {name=l4 lab=VSS}
-T {pull-down: read margin against the access device} 180 80 0 0 0.2 0.2 {}
+T {pull-down: 1.0 um keeps the read curve steep at sf, so mismatch cannot fold the butterfly} 180 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 70 2 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 480 130 2 0 {name=l7 lab=q}
 C {lab_pin.sym} 480 100 2 0 {name=l8 lab=VDD}
 T {minimum pull-up: write at fs_hot} 540 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=M3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 70 2 0 {name=l9 lab=qb}
 C {lab_pin.sym} 800 100 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 840 130 2 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 840 100 2 0 {name=l12 lab=VSS}
-T {pull-down: read margin against the access device} 900 80 0 0 0.2 0.2 {}
+T {pull-down: 1.0 um keeps the read curve steep at sf, so mismatch cannot fold the butterfly} 900 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 70 2 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1160 100 0 0 {name=l14 lab=q}

@@ -164,48 +164,48 @@ C {lab_pin.sym} 1040 1110 0 1 {name=l24_t lab=ground_n1}
 C {lab_pin.sym} 1040 1140 0 1 {name=l24_b lab=VSS}
 C {lab_pin.sym} 1040 1170 0 1 {name=l24_s lab=VSS}
 T {grounding off fast at the search edge} 960 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1140 0 0 {name=M25 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1140 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1140 0 0 {name=l25_g lab=GND_BL}
 C {lab_pin.sym} 1500 1110 0 1 {name=l25_t lab=ground_p1}
 C {lab_pin.sym} 1500 1140 0 1 {name=l25_b lab=VDD}
 C {lab_pin.sym} 1500 1170 0 1 {name=l25_s lab=ground_on_b}
-T {grounding off fast at the search edge} 1420 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 1140 0 0 {name=M26 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {grounding off at the search edge: 0.84, light on SEN and GND_BL} 1420 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 1140 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1140 0 0 {name=l26_g lab=SEN}
 C {lab_pin.sym} 1960 1110 0 1 {name=l26_t lab=VDD}
 C {lab_pin.sym} 1960 1140 0 1 {name=l26_b lab=VDD}
 C {lab_pin.sym} 1960 1170 0 1 {name=l26_s lab=ground_p1}
-T {grounding off fast at the search edge} 1880 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1140 0 0 {name=M27 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {grounding off at the search edge: 0.84, light on SEN and GND_BL} 1880 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1140 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 1140 0 0 {name=l27_g lab=m_q}
 C {lab_pin.sym} 2420 1110 0 1 {name=l27_t lab=VDD}
 C {lab_pin.sym} 2420 1140 0 1 {name=l27_b lab=VDD}
 C {lab_pin.sym} 2420 1170 0 1 {name=l27_s lab=ground_p1}
-T {grounding off fast at the search edge} 2340 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {grounding off at the search edge: 0.84, light on SEN and GND_BL} 2340 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1400 0 0 {name=l28_g lab=ground_on_b}
 C {lab_pin.sym} 120 1370 0 1 {name=l28_t lab=ground_on}
 C {lab_pin.sym} 120 1400 0 1 {name=l28_b lab=VSS}
 C {lab_pin.sym} 120 1430 0 1 {name=l28_s lab=VSS}
-T {into two grounding gates} 40 1455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1400 0 0 {name=M29 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {into two 0.6 um grounding gates} 40 1455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1400 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1400 0 0 {name=l29_g lab=ground_on_b}
 C {lab_pin.sym} 580 1370 0 1 {name=l29_t lab=VDD}
 C {lab_pin.sym} 580 1400 0 1 {name=l29_b lab=VDD}
 C {lab_pin.sym} 580 1430 0 1 {name=l29_s lab=ground_on}
-T {into two grounding gates} 500 1455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1400 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {into two 0.6 um grounding gates} 500 1455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 1400 0 0 {name=M30 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 1400 0 0 {name=l30_g lab=ground_on}
 C {lab_pin.sym} 1040 1370 0 1 {name=l30_t lab=BL}
 C {lab_pin.sym} 1040 1400 0 1 {name=l30_b lab=VSS}
 C {lab_pin.sym} 1040 1430 0 1 {name=l30_s lab=VSS}
-T {50 fF to ground in 1 ns at fs_hot} 960 1455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1400 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 fF to ground in 0.81 ns at fs_hot (prewr_drive block run), sized down for search energy} 960 1455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1400 0 0 {name=M31 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1400 0 0 {name=l31_g lab=ground_on}
 C {lab_pin.sym} 1500 1370 0 1 {name=l31_t lab=BLB}
 C {lab_pin.sym} 1500 1400 0 1 {name=l31_b lab=VSS}
 C {lab_pin.sym} 1500 1430 0 1 {name=l31_s lab=VSS}
-T {50 fF to ground in 1 ns at fs_hot} 1420 1455 0 0 0.2 0.2 {}
+T {50 fF to ground in 0.81 ns at fs_hot (prewr_drive block run), sized down for search energy} 1420 1455 0 0 0.2 0.2 {}
 T {DATA SELECT} 40 1530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1660 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 1660 0 0 {name=l32_g lab=SELWB}
@@ -256,36 +256,36 @@ C {lab_pin.sym} 580 1920 0 1 {name=l39_b lab=VDD}
 C {lab_pin.sym} 580 1950 0 1 {name=l39_s lab=data_b}
 T {minimum: one predriver input} 500 1975 0 0 0.2 0.2 {}
 T {PREDRIVERS: PU_B = !(DATA (WDE + SEN !M))} 40 2050 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2180 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2180 0 0 {name=M40 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 2180 0 0 {name=l40_g lab=data}
 C {lab_pin.sym} 120 2150 0 1 {name=l40_t lab=pu_bl_b}
 C {lab_pin.sym} 120 2180 0 1 {name=l40_b lab=VSS}
 C {lab_pin.sym} 120 2210 0 1 {name=l40_s lab=pre_x}
-T {3-stack into the 3.5 um pull-up gate} 40 2235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 2180 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3-stack into the 2 um pull-up gate} 40 2235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2180 0 0 {name=M41 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2180 0 0 {name=l41_g lab=data_b}
 C {lab_pin.sym} 580 2150 0 1 {name=l41_t lab=pu_blb_b}
 C {lab_pin.sym} 580 2180 0 1 {name=l41_b lab=VSS}
 C {lab_pin.sym} 580 2210 0 1 {name=l41_s lab=pre_x}
-T {3-stack into the 3.5 um pull-up gate} 500 2235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 2180 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3-stack into the 2 um pull-up gate} 500 2235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2180 0 0 {name=M42 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 2180 0 0 {name=l42_g lab=WDE}
 C {lab_pin.sym} 1040 2150 0 1 {name=l42_t lab=pre_x}
 C {lab_pin.sym} 1040 2180 0 1 {name=l42_b lab=VSS}
 C {lab_pin.sym} 1040 2210 0 1 {name=l42_s lab=VSS}
 T {write enable, 2-stack} 960 2235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2180 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2180 0 0 {name=M43 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 2180 0 0 {name=l43_g lab=SEN}
 C {lab_pin.sym} 1500 2150 0 1 {name=l43_t lab=pre_x}
 C {lab_pin.sym} 1500 2180 0 1 {name=l43_b lab=VSS}
 C {lab_pin.sym} 1500 2210 0 1 {name=l43_s lab=pre_y}
-T {3-stack into the 3.5 um pull-up gate} 1420 2235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 2180 0 0 {name=M44 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {3-stack into the 2 um pull-up gate} 1420 2235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 2180 0 0 {name=M44 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 2180 0 0 {name=l44_g lab=m_qb}
 C {lab_pin.sym} 1960 2150 0 1 {name=l44_t lab=pre_y}
 C {lab_pin.sym} 1960 2180 0 1 {name=l44_b lab=VSS}
 C {lab_pin.sym} 1960 2210 0 1 {name=l44_s lab=VSS}
-T {3-stack into the 3.5 um pull-up gate} 1880 2235 0 0 0.2 0.2 {}
+T {3-stack into the 2 um pull-up gate} 1880 2235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2180 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 2180 0 0 {name=l45_g lab=data}
 C {lab_pin.sym} 2420 2150 0 1 {name=l45_t lab=VDD}
@@ -334,52 +334,52 @@ C {lab_pin.sym} 120 2670 0 1 {name=l52_t lab=pre_blb_p}
 C {lab_pin.sym} 120 2700 0 1 {name=l52_b lab=VDD}
 C {lab_pin.sym} 120 2730 0 1 {name=l52_s lab=pu_blb_b}
 T {minimum: turn-off only} 40 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 2700 0 0 {name=M53 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2700 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2700 0 0 {name=l53_g lab=pu_blb_b}
 C {lab_pin.sym} 580 2670 0 1 {name=l53_t lab=pd_bl}
 C {lab_pin.sym} 580 2700 0 1 {name=l53_b lab=VSS}
 C {lab_pin.sym} 580 2730 0 1 {name=l53_s lab=VSS}
-T {into the 1.5 um BL pull-down} 500 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 2700 0 0 {name=M54 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {into the 1.0 um BL pull-down} 500 2755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2700 0 0 {name=M54 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 2700 0 0 {name=l54_g lab=pu_blb_b}
 C {lab_pin.sym} 1040 2670 0 1 {name=l54_t lab=VDD}
 C {lab_pin.sym} 1040 2700 0 1 {name=l54_b lab=VDD}
 C {lab_pin.sym} 1040 2730 0 1 {name=l54_s lab=pd_bl}
-T {into the 1.5 um BL pull-down} 960 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2700 0 0 {name=M55 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {into the 1.0 um BL pull-down} 960 2755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2700 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 2700 0 0 {name=l55_g lab=pu_bl_b}
 C {lab_pin.sym} 1500 2670 0 1 {name=l55_t lab=pd_blb}
 C {lab_pin.sym} 1500 2700 0 1 {name=l55_b lab=VSS}
 C {lab_pin.sym} 1500 2730 0 1 {name=l55_s lab=VSS}
-T {into the 1.5 um BLB pull-down} 1420 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 2700 0 0 {name=M56 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {into the 1.0 um BLB pull-down} 1420 2755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 2700 0 0 {name=M56 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 2700 0 0 {name=l56_g lab=pu_bl_b}
 C {lab_pin.sym} 1960 2670 0 1 {name=l56_t lab=VDD}
 C {lab_pin.sym} 1960 2700 0 1 {name=l56_b lab=VDD}
 C {lab_pin.sym} 1960 2730 0 1 {name=l56_s lab=pd_blb}
-T {into the 1.5 um BLB pull-down} 1880 2755 0 0 0.2 0.2 {}
+T {into the 1.0 um BLB pull-down} 1880 2755 0 0 0.2 0.2 {}
 T {LINE DRIVERS} 40 2830 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2960 0 0 {name=M57 L=0.15 W=3.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2960 0 0 {name=M57 L=0.15 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 2960 0 0 {name=l57_g lab=pu_bl_b}
 C {lab_pin.sym} 120 2930 0 1 {name=l57_t lab=VDD}
 C {lab_pin.sym} 120 2960 0 1 {name=l57_b lab=VDD}
 C {lab_pin.sym} 120 2990 0 1 {name=l57_s lab=BL}
-T {50 fF far end up to 50% in 0.3 ns, sized down for search energy} 40 3015 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 2960 0 0 {name=M58 L=0.15 W=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 fF far end up to 50% in 0.29 ns at tt (prewr_drive block run), sized down for search energy} 40 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2960 0 0 {name=M58 L=0.15 W=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 2960 0 0 {name=l58_g lab=pd_bl}
 C {lab_pin.sym} 580 2930 0 1 {name=l58_t lab=BL}
 C {lab_pin.sym} 580 2960 0 1 {name=l58_b lab=VSS}
 C {lab_pin.sym} 580 2990 0 1 {name=l58_s lab=VSS}
-T {50 fF far end down to 50% in 0.3 ns, sized down for search energy} 500 3015 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 2960 0 0 {name=M59 L=0.15 W=3.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {50 fF far end down to 50% in 0.24 ns at tt (prewr_drive block run), sized down for search energy} 500 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2960 0 0 {name=M59 L=0.15 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 2960 0 0 {name=l59_g lab=pu_blb_b}
 C {lab_pin.sym} 1040 2930 0 1 {name=l59_t lab=VDD}
 C {lab_pin.sym} 1040 2960 0 1 {name=l59_b lab=VDD}
 C {lab_pin.sym} 1040 2990 0 1 {name=l59_s lab=BLB}
-T {50 fF far end up to 50% in 0.3 ns, sized down for search energy} 960 3015 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2960 0 0 {name=M60 L=0.15 W=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {50 fF far end up to 50% in 0.29 ns at tt (prewr_drive block run), sized down for search energy} 960 3015 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2960 0 0 {name=M60 L=0.15 W=1.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 2960 0 0 {name=l60_g lab=pd_blb}
 C {lab_pin.sym} 1500 2930 0 1 {name=l60_t lab=BLB}
 C {lab_pin.sym} 1500 2960 0 1 {name=l60_b lab=VSS}
 C {lab_pin.sym} 1500 2990 0 1 {name=l60_s lab=VSS}
-T {50 fF far end down to 50% in 0.3 ns, sized down for search energy} 1420 3015 0 0 0.2 0.2 {}
+T {50 fF far end down to 50% in 0.24 ns at tt (prewr_drive block run), sized down for search energy} 1420 3015 0 0 0.2 0.2 {}

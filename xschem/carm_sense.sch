@@ -24,24 +24,24 @@ C {lab_pin.sym} 440 100 0 0 {name=l1006 lab=BLB}
 C {lab_pin.sym} 480 130 2 0 {name=l1007 lab=tail_one}
 C {lab_pin.sym} 480 100 2 0 {name=l1008 lab=VSS}
 T {input, matched to M1} 540 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 100 0 0 {name=M3 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 100 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 70 2 0 {name=l1009 lab=VDD}
 C {lab_pin.sym} 800 100 0 0 {name=l1010 lab=mirror_one}
 C {lab_pin.sym} 840 130 2 0 {name=l1011 lab=mirror_one}
 C {lab_pin.sym} 840 100 2 0 {name=l1012 lab=VDD}
-T {mirror diode: wide, so it needs little gate drive} 900 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 100 0 0 {name=M4 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode: L 0.15 keeps its |Vgs| well inside 1.62 V at sf_cold} 900 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 100 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 70 2 0 {name=l1013 lab=VDD}
 C {lab_pin.sym} 1160 100 0 0 {name=l1014 lab=mirror_one}
 C {lab_pin.sym} 1200 130 2 0 {name=l1015 lab=out}
 C {lab_pin.sym} 1200 100 2 0 {name=l1016 lab=VDD}
 T {mirror output, matched to M3} 1260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 100 0 0 {name=M5 L=3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 100 0 0 {name=M5 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 70 2 0 {name=l1017 lab=tail_one}
 C {lab_pin.sym} 1520 100 0 0 {name=l1018 lab=VDD}
 C {lab_pin.sym} 1560 130 2 0 {name=l1019 lab=tail_enable}
 C {lab_pin.sym} 1560 100 2 0 {name=l1020 lab=VSS}
-T {tail: L 3 trades the output level at sf_cold against fs_hot; its gate is tied high to keep SAE light} 1620 80 0 0 0.2 0.2 {}
+T {tail: L 2 gives the preamplifier its current at ss and 85 C; the gate is tied high to keep SAE light} 1620 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 290 2 0 {name=l1001 lab=foot}
 C {lab_pin.sym} 80 320 0 0 {name=l1002 lab=STROBE}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1200 510 2 0 {name=l1033 lab=VDD}
 C {lab_pin.sym} 1160 540 0 0 {name=l1034 lab=out}
 C {lab_pin.sym} 1200 570 2 0 {name=l1035 lab=set_b}
 C {lab_pin.sym} 1200 540 2 0 {name=l1036 lab=VDD}
-T {set gate NAND(out, STROBE): minimum} 1260 520 0 0 0.2 0.2 {}
+T {set gate: minimum, a light load on the latch output} 1260 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 540 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 510 2 0 {name=l1037 lab=VDD}
 C {lab_pin.sym} 1520 540 0 0 {name=l1038 lab=STROBE}
@@ -113,49 +113,49 @@ C {lab_pin.sym} 480 730 2 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 440 760 0 0 {name=l66 lab=set_b}
 C {lab_pin.sym} 480 790 2 0 {name=l67 lab=held}
 C {lab_pin.sym} 480 760 2 0 {name=l68 lab=VDD}
-T {NAND pull-up} 540 740 0 0 0.2 0.2 {}
+T {hold latch: 0.84 so a set pulse flips it within the strobe} 540 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 760 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 730 2 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 800 760 0 0 {name=l70 lab=held_b}
 C {lab_pin.sym} 840 790 2 0 {name=l71 lab=held}
 C {lab_pin.sym} 840 760 2 0 {name=l72 lab=VDD}
-T {NAND pull-up} 900 740 0 0 0.2 0.2 {}
+T {hold latch feedback, as M17} 900 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 760 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 730 2 0 {name=l73 lab=held}
 C {lab_pin.sym} 1160 760 0 0 {name=l74 lab=set_b}
 C {lab_pin.sym} 1200 790 2 0 {name=l75 lab=set_stack}
 C {lab_pin.sym} 1200 760 2 0 {name=l76 lab=VSS}
-T {NAND stack} 1260 740 0 0 0.2 0.2 {}
+T {hold latch pull-down: two in series to match one pull-up} 1260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 760 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 730 2 0 {name=l77 lab=set_stack}
 C {lab_pin.sym} 1520 760 0 0 {name=l78 lab=held_b}
 C {lab_pin.sym} 1560 790 2 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1560 760 2 0 {name=l80 lab=VSS}
-T {NAND stack} 1620 740 0 0 0.2 0.2 {}
+T {as M19} 1620 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 980 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 950 2 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 80 980 0 0 {name=l82 lab=reset_b}
 C {lab_pin.sym} 120 1010 2 0 {name=l83 lab=held_b}
 C {lab_pin.sym} 120 980 2 0 {name=l84 lab=VDD}
-T {NAND pull-up} 180 960 0 0 0.2 0.2 {}
+T {hold latch reset side, as M17} 180 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 980 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 950 2 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 440 980 0 0 {name=l86 lab=held}
 C {lab_pin.sym} 480 1010 2 0 {name=l87 lab=held_b}
 C {lab_pin.sym} 480 980 2 0 {name=l88 lab=VDD}
-T {NAND pull-up} 540 960 0 0 0.2 0.2 {}
+T {hold latch feedback, as M17} 540 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 980 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 950 2 0 {name=l89 lab=held_b}
 C {lab_pin.sym} 800 980 0 0 {name=l90 lab=reset_b}
 C {lab_pin.sym} 840 1010 2 0 {name=l91 lab=reset_stack}
 C {lab_pin.sym} 840 980 2 0 {name=l92 lab=VSS}
-T {NAND stack} 900 960 0 0 0.2 0.2 {}
+T {as M19} 900 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 980 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 950 2 0 {name=l93 lab=reset_stack}
 C {lab_pin.sym} 1160 980 0 0 {name=l94 lab=held}
 C {lab_pin.sym} 1200 1010 2 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1200 980 2 0 {name=l96 lab=VSS}
-T {NAND stack} 1260 960 0 0 0.2 0.2 {}
+T {as M19} 1260 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 980 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 950 2 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1520 980 0 0 {name=l98 lab=held_b}
@@ -192,19 +192,19 @@ C {lab_pin.sym} 440 1420 0 0 {name=l1026 lab=BL}
 C {lab_pin.sym} 480 1450 2 0 {name=l1027 lab=tail_zero}
 C {lab_pin.sym} 480 1420 2 0 {name=l1028 lab=VSS}
 T {input, matched to M29} 540 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1420 0 0 {name=M31 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1420 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 1390 2 0 {name=l1029 lab=VDD}
 C {lab_pin.sym} 800 1420 0 0 {name=l1030 lab=mirror_zero}
 C {lab_pin.sym} 840 1450 2 0 {name=l1031 lab=mirror_zero}
 C {lab_pin.sym} 840 1420 2 0 {name=l1032 lab=VDD}
 T {mirror diode, as M3} 900 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 1420 0 0 {name=M32 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 1420 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 1390 2 0 {name=l1033 lab=VDD}
 C {lab_pin.sym} 1160 1420 0 0 {name=l1034 lab=mirror_zero}
 C {lab_pin.sym} 1200 1450 2 0 {name=l1035 lab=outb}
 C {lab_pin.sym} 1200 1420 2 0 {name=l1036 lab=VDD}
 T {mirror output, as M4} 1260 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 1420 0 0 {name=M33 L=3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1420 0 0 {name=M33 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 1390 2 0 {name=l1037 lab=tail_zero}
 C {lab_pin.sym} 1520 1420 0 0 {name=l1038 lab=VDD}
 C {lab_pin.sym} 1560 1450 2 0 {name=l1039 lab=tail_enable}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1200 1610 2 0 {name=l1049 lab=VDD}
 C {lab_pin.sym} 1160 1640 0 0 {name=l1050 lab=outb}
 C {lab_pin.sym} 1200 1670 2 0 {name=l1051 lab=reset_b}
 C {lab_pin.sym} 1200 1640 2 0 {name=l1052 lab=VDD}
-T {reset gate NAND(outb, STROBE), as M14} 1260 1620 0 0 0.2 0.2 {}
+T {reset gate, as M14} 1260 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 1640 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 1610 2 0 {name=l1053 lab=VDD}
 C {lab_pin.sym} 1520 1640 0 0 {name=l1054 lab=STROBE}

@@ -53,7 +53,20 @@ meas tran strobe_cp trig v(clk) val=$&half fall=3 targ v(strobe) val=$&half rise
 meas tran wde_cp trig v(clk) val=$&half fall=3 targ v(wde) val=$&half rise=1
 meas tran dw_cp trig v(clk) val=$&half fall=3 targ v(dw) val=$&half rise=1
 meas tran wde_wr trig v(clk) val=$&half fall=4 targ v(wde) val=$&half rise=2
-meas tran dw_max max v(dw) from=30n to=45n
-echo "done = 1"
+meas tran dw_max max v(dw) from=36n to=45n
+
+* ORDER
+* The flags open after match precharge, DW follows WDE, and DW stays low
+* through the write cycle that follows the compact.
+let errors = (flag_on lt pchml_on) + (dw_cp lt wde_cp) + (dw_max gt half)
+let p_start_ns = p_start*1e9
+let d1_read_ns = d1_read*1e9
+let sae_to_strobe_ns = sae_to_strobe*1e9
+let dw_compact_ns = dw_cp*1e9
+echo "p_start_ns = $&p_start_ns"
+echo "d1_read_ns = $&d1_read_ns"
+echo "sae_to_strobe_ns = $&sae_to_strobe_ns"
+echo "dw_compact_ns = $&dw_compact_ns"
+echo "errors = $&errors"
 .endc
 .end

@@ -1,0 +1,2 @@
+* wire capacitance of the estimated loads, heavy
+.param wire_scale=1.15

@@ -1,0 +1,2 @@
+* wire capacitance of the estimated loads, nominal
+.param wire_scale=1
