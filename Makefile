@@ -44,6 +44,25 @@ build/benches/%.stim: benches/stimulus.py benches/scenarios.py tests/cases/%.tom
 clean:
 	rm -rf build
 
+# BLOCK BENCHES, ENERGY AND CROSSINGS
+# Outside CI. Each block bench runs at the five corners, the energy bench splits
+# the search energy by block at tt, and the crossings go to doc/crossings.md.
+BLOCK_BENCHES = cell_rw cell_search mlsense_path predec_all prewr_drive timing_phases wldrv_gate cosim_smoke
+CORNERS = tt,ss_cold,ff_hot,sf_cold,fs_hot
+JOBS ?= $(shell awk '/^MemAvailable:/ {n = int($$2 / 3145728); print (n < 1 ? 1 : n)}' /proc/meminfo)
+
+.PHONY: blocks energy crossings
+
+blocks: all
+	signoff sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNERS)
+
+energy: all
+	python3 benches/energy.py netlist build/benches
+	signoff sim benches/blocks/blocks.toml energy --corner tt
+
+crossings: all
+	python3 benches/crossings.py -j $(JOBS)
+
 # LOGIC
 IVERILOG = iverilog -g2012 -Wall -Wno-timescale
 RTL_SOURCES = rtl/sukmatch_ctrl.sv

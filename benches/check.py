@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, clock_edges, energy, extreme, first_crossing, read_raw, sample  # noqa: E402
-from scenarios import ScenarioError, expected, load  # noqa: E402
+from scenarios import ScenarioError, cell_node, expected, line_node, load  # noqa: E402
 
 WORDS = 16
 BITS = 8
@@ -43,7 +43,7 @@ class Run:
         return self.rises[k + 1] - SETTLE
 
     def word_bits(self, word, when):
-        return [int(self.at(f'v(xmacro.xcore.xrow{word}.xcell{bit}.q)', when) > self.half)
+        return [int(self.at(f'v({cell_node(word, bit, "q")})', when) > self.half)
                 for bit in range(BITS)]
 
     def q_errors(self, k, value):
@@ -71,7 +71,7 @@ def search_figures(run, cycles, answers, ranges):
         start, stop = run.falls[k], run.rises[k + 1]
         for word in range(WORDS):
             flag = run.at(f'v(match{word})', run.end(k)) > run.half
-            line = run.at(f'v(xmacro.xcore.xrow{word}.ml)', stop) / run.supply
+            line = run.at(f'v({line_node(word)})', stop) / run.supply
             if flag != bool(answer['match'][word]):
                 errors += 1
             if answer['match'][word]:

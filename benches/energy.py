@@ -73,7 +73,8 @@ def write_netlist(outdir):
     column = metered((ROOT / 'spice' / 'carm_column.sp').read_text(), COLUMN_BLOCKS)
     macro = metered((ROOT / 'spice' / 'carm_macro.sp').read_text(), MACRO_BLOCKS)
     (outdir / 'metered.sp').write_text(header + column + macro)
-    vectors = ['v(clk)', 'v(vddm)', 'i(vsupply)'] + [n for group in meters().values() for n in group]
+    # ngspice saves a resistor current as @r...[i] and names the vector i(@r...[i]).
+    vectors = ['v(clk)', 'v(vddm)', 'i(vsupply)'] + [n[2:-1] for group in meters().values() for n in group]
     save = [header.strip()] + ['.save ' + ' '.join(vectors[k:k + 6]) for k in range(0, len(vectors), 6)]
     (outdir / 'energy.save').write_text('\n'.join(save) + '\n')
 

@@ -9,6 +9,19 @@ BITS = 8
 ARITY = {'write': 2, 'read': 1, 'search': 2, 'compact': 2, 'nop': 0}
 
 
+def cell_node(word, bit, side):
+    """A storage node of the core inside the macro bench.
+
+    The core is simulated from its extracted netlist, which is flat, so the node
+    xrow3/xcell5/q of the schematic is xrow3_xcell5_q there.
+    """
+    return f'xmacro.xcore.xrow{word}_xcell{bit}_{side}'
+
+
+def line_node(word):
+    return f'xmacro.xcore.xrow{word}_ml'
+
+
 class ScenarioError(Exception):
     pass
 

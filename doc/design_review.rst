@@ -8,12 +8,9 @@ fix and the test or run that covers it. A run named here is one of the benches
 in ``signoff/sukmatch.toml`` unless it is called a block run, which lives in
 ``benches/blocks``.
 
-One case of the second reading did not hold and is left out of the table. It
-said that the read margin at sf falls as the cell warms. The snm bench gives
-231 mV (mean minus 3 sigma of 30 samples) at sf, 1.62 V and 85 C against 126 mV
-at sf_cold (whole signoff run of 2026-12-23), so sf_cold stays the worst read
-margin. The project row ``read_snm_sf_hot`` still holds that corner in every
-run.
+A later review read the closure of the corners and the core layout against
+the requirements, with hand calculation and short one-cell and sense-stage
+runs. Its findings C1 to C6 are in the third table.
 
 First review
 ------------
@@ -135,3 +132,72 @@ Second review
        input delays of 8.0 and 9.0 ns, and the macro inputs with an output
        delay against the falling edge, where the macro's input latches close.
      - flow run (rows ``setup_slack`` and ``hold_slack``).
+   * - S3
+     - The read margin at sf falls as the cell warms.
+     - minor
+     - The sf skew is held at 85 C as well. With the corrected read margin
+       measurement (see the design notes) the cell gives 267 mV at sf and
+       85 C against 299 mV at sf_cold, so the case holds.
+     - snm bench at sf, 1.62 V and 85 C with 30 samples (row
+       ``read_snm_sf_hot``).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At sf, 1.62 V and -40 C the 4/0.3 um mirror PMOS needs up to 1.25 V of
+       gate drive, so both preamplifier outputs fall inside the sense window
+       and the latch reads a 0 as a 1, with or without mismatch.
+     - serious
+     - The four mirror PMOS run at L 0.15.
+     - sense bench at every corner with 30 samples (row ``sense_latch``).
+   * - C2
+     - At ss, 1.62 V and 85 C the preamplifier current is so low that one of
+       30 mismatch samples gives no Q edge, which a single crossing run at no
+       mismatch does not show.
+     - serious
+     - The tails run at L 2. Every mismatch row also runs with its 30 samples
+       at each crossing.
+     - sense bench at ss, 1.62 V and 85 C with 30 samples (row
+       ``sense_latch_ss_hot``); ``make crossings`` (doc/crossings.md).
+   * - C3
+     - A cell mirrored about its vertical axis shorts q to qb where the
+       cross-couple crosses the axis.
+     - serious
+     - CELL_FIX
+     - core bench prints the extracted q/qb and BL/BLB capacitance ratios
+       (signoff/carm_core.toml), recorded in the design notes.
+   * - C4
+     - Extraction adds about 0.45 pJ to a search energy 8% from its limit.
+     - minor
+     - The search energy is broken down by block, and the line drivers,
+       predrivers and grounding devices of carm_prewr are sized down.
+     - energy bench (``make energy``) and the search bench on the extracted
+       core (rows ``search_energy`` and ``search_energy_masked``).
+   * - C5
+     - The corners' res and cap keys select kit model files, and the macro has
+       no kit passive, so a passive crossing repeats a transistor corner.
+     - minor
+     - The passive crossings scale the estimated wire loads by 0.85 and 1.15.
+       The extracted capacitance of the drawn core is not scaled, and the
+       crossing record says so.
+     - ``make crossings`` (doc/crossings.md).
+   * - C6
+     - On a 2-core machine the CPU time of the whole run approaches CI's
+       120 minutes.
+     - minor
+     - One extracted search run was timed at ss_cold before the layout key
+       was committed, faults stay on short checks, and CI chooses its
+       parallelism from the free memory.
+     - README, section Run times: CPU minutes and wall time of the last whole
+       CI run.
+

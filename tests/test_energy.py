@@ -69,3 +69,10 @@ def test_missing_meter_fails():
 def test_short_run_fails():
     with pytest.raises(MeasureError):
         energy.block_energies(waves({'core': 1e-3}, cycles=2), 1, 3)
+
+
+def test_saved_names_are_device_currents(tmp_path):
+    energy.write_netlist(tmp_path)
+    saved = (tmp_path / 'energy.save').read_text()
+    assert '@r.xmacro.rmeter_core[i]' in saved and 'i(@r' not in saved
+    assert saved.count('rmeter_prewr[i]') == 8

@@ -131,12 +131,12 @@ def search_waves(first, second):
         points += [(rise + 2.9e-9, 0), (rise + 3e-9, SUPPLY), (fall + delay - 50e-12, SUPPLY),
                    (fall + delay + 50e-12, 0)]
     waves['v(match1)'] = ramp(points)
-    waves['v(xmacro.xcore.xrow1.ml)'] = waves['v(match1)'] * 0.1
+    waves['v(xmacro.xcore.xrow1_ml)'] = waves['v(match1)'] * 0.1
     waves['v(match0)'] = np.full(TIME.size, SUPPLY)
-    waves['v(xmacro.xcore.xrow0.ml)'] = np.full(TIME.size, 0.95 * SUPPLY)
+    waves['v(xmacro.xcore.xrow0_ml)'] = np.full(TIME.size, 0.95 * SUPPLY)
     for word in range(2, 16):
         waves[f'v(match{word})'] = np.zeros(TIME.size)
-        waves[f'v(xmacro.xcore.xrow{word}.ml)'] = np.zeros(TIME.size)
+        waves[f'v(xmacro.xcore.xrow{word}_ml)'] = np.zeros(TIME.size)
     return waves
 
 
@@ -189,7 +189,7 @@ def compact_waves(closing):
     for word in range(16):
         waves[f'v(xmacro.wl{word})'] = np.zeros(TIME.size)
         for bit in range(8):
-            waves[f'v(xmacro.xcore.xrow{word}.xcell{bit}.q)'] = np.zeros(TIME.size)
+            waves[f'v(xmacro.xcore.xrow{word}_xcell{bit}_q)'] = np.zeros(TIME.size)
     # falls from 100% to 10% over 0.09 ns, ending at the rise plus closing
     waves['v(xmacro.wl0)'] = ramp([(0, 0), (fall + 1.5e-9, 0), (fall + 1.6e-9, SUPPLY),
                                    (rise + closing - 0.09e-9, SUPPLY), (rise + closing + 0.01e-9, 0)])

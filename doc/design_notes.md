@@ -22,14 +22,34 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Resistive-load preamplifier with no gain.** The first carm_sense used always-on long PMOS loads on an NMOS pair. With both bit lines near VDD the pair ran in triode and both outputs sat at 0.53 V with a 4.5 mV split for a 100 mV input, so Q never switched in the sense deck. The preamplifier is now a pair of NMOS-input current-mirror amplifiers, one for each output.
 - **Latch kickback.** With the mirror outputs on the gates of a StrongARM latch, the strobe pulled both high-impedance outputs down by about 0.4 V, below the latch's input threshold, and the latch failed to resolve in 0.35 ns at tt. The latch is now a cross-coupled pair built on the preamplifier outputs themselves, with a foot and head switched by STROBE, so kickback has nowhere to go. The preamplifier tails are switched off at the strobe, so the latch regenerates alone, and a NAND pair into an SR latch keeps Q and WBACK through the next P phase.
 - **SAE loaded by long tail gates.** Tails of 0.5/3 um on SAE added about 28 fF a column. In the macro SAE then rose over 1 ns, the idle pull-ups fought the preamplifier, and every bit read inverted (read bench, 56 wrong bits). The long tail devices now have their gates tied high and SAE drives one short switch per column.
-- **Output common mode across the skew corners.** The mirror output level moves with the ratio of NMOS to PMOS strength, so the latch sees a low common mode at sf_cold (fast NMOS, slow PMOS, cold) and a high one at fs_hot. The sense_latch row misses at sf_cold and stays in signoff/pending. Attempts, each run as the sense bench with 30 mismatch samples at every corner:
+- **Output common mode across the skew corners.** The mirror output level moves with the ratio of NMOS to PMOS strength, so the latch sees a low common mode at sf_cold (fast NMOS, slow PMOS, cold) and a high one at fs_hot. Attempts, each run as the sense bench with 30 mismatch samples at every corner:
   1. Tails of 0.42/2 um on SAE, latch on the preamplifier outputs, preamplifier off at the strobe: at least 21 of 30 samples fail at sf_cold, where both outputs sink to about 0.5 V and the latch cannot regenerate. The other corners pass.
   2. Tails of 0.5/3 um on SAE: 2 of 30 samples fail at sf_cold, the best figure so far, but the SAE load broke the macro read (see above), so this sizing was not kept.
-  3. Tails of 0.5/3 um with their gates tied high and SAE on one short switch (the current design): 28 of 30 samples fail at sf_cold (whole signoff run of 2026-12-23), reading a 0 with both outputs near 0.65 V and a 0.1 V split. tt, ss_cold, ff_hot and fs_hot pass.
+  3. Tails of 0.5/3 um with their gates tied high and SAE on one short switch (the first cut): 28 of 30 samples fail at sf_cold (whole signoff run of 2026-12-23), reading a 0 with both outputs near 0.65 V and a 0.1 V split. tt, ss_cold, ff_hot and fs_hot pass.
   4. As 3, with the mirror gates held low while idle so the high side starts with its mirror on: 30 of 30 fail at sf_cold and 20 of 30 at ss_cold, so it was undone.
 
-  The next step is a tail current that tracks the PMOS, or a latch whose regeneration does not depend on the common mode.
+  5. Mirror PMOS at L 0.15 with the tail at L 3: 30 of 30 at the five corners, but sample 22 of 30 gives no Q edge at ss, 1.62 V and 85 C (sense bench, 2026-12-23).
+  6. Mirror PMOS at L 0.15 and the tail at L 2 (the current design): 30 of 30 at the five corners and at ss, 1.62 V and 85 C. The worst no-mismatch split at the strobe is 0.18 V at ss and 85 C, and the split at sf_cold runs from 0.17 to 0.41 V over the 30 samples, where Q follows the strobe by up to 0.91 ns (sense bench, 2026-12-23).
+
+  The cause was the mirror PMOS, not the tail. At sf, 1.62 V and -40 C the 4/0.3 um device needs up to 1.25 V of |Vgs|, which pins the mirror node low and lets the fast NMOS pair pull both outputs down. At L 0.15 its threshold is lower and the mirror node stays high, and the shorter tail gives the preamplifier the current that the slow-NMOS hot case needs. The read bench gives 1.23 ns access at tt and the compact and system benches pass at tt with the new stage.
+
+## Cell margins
+
+- **A folded butterfly read as a closed eye.** With 0.84 um pull-downs, sample 21 of the snm bench at sf_cold gave 1.4 mV while the other 29 gave 259 to 348 mV, which set the mean minus 3 sigma to 126 mV. In that sample the two read transfer curves run at a gain near one over 0.2 V and cross three times there, so the butterfly has a small third stable point between two metastable ones. The measurement took the eye of each metastable point up to its neighbouring crossing and found only the small lobes. It now ends the eye of each stored state at the first and the last metastable point, which gives 264 mV at sf_cold and 231 mV at sf, 85 C for the same cell (snm bench, 2026-12-23). The case is kept as a test with a known answer. With the corrected figure the sf cell is worse hot than cold, so the project row read_snm_sf_hot holds the worst read margin.
+- **Read margin.** The pull-downs went from 0.84 to 1.0 um, which removes the fold (three crossings in every butterfly of the 120 samples at ss_cold, sf_cold, fs_hot and sf at 85 C) and gives 299 mV at sf_cold and 267 mV at sf, 85 C, mean minus 3 sigma. 1.2 um gave 330 and 296 mV, and a longer access device (L 0.18) gave 138 mV at sf_cold with the old measurement. We stopped at 1.0 um because the write margin is the tighter of the two: it falls from 0.130 to 0.123 VDD at fs_hot with 1.0 um and to 0.114 VDD with 1.2 um, against its 0.1 VDD row. The XOR stacks are unchanged, so the one-bit-miss discharge is the same.
+- **Write margin.** The write bench ramps the BL line driver of carm_prewr over 200 ns with WL and BLB high and reads BL where q crosses qb. With 1.0 um pull-downs it gives 0.123 VDD at fs_hot, mean minus 3 sigma of 30 samples, with a sigma of 0.036 VDD (write bench, 2026-12-23).
 
 ## Search energy
 
-- **Energy over the limit.** The first macro search bench gave 6.20 pJ a search at tt against 6 pJ. The line drivers had been sized for 0.15 ns into a 50 fF line, far inside the search budget, and their gates and junctions toggled on every search. Drivers of 3.5 um (PMOS) and 1.5 um (NMOS) with 1 um predriver stacks bring the search bench to 5.52 pJ, while the search time at tt moves from 0.88 ns to 0.91 ns (search bench at tt, before and after).
+- **Energy over the limit.** The first macro search bench gave 6.20 pJ a search at tt against 6 pJ. The line drivers had been sized for 0.15 ns into a 50 fF line, far inside the search budget, and their gates and junctions toggled on every search. Drivers of 3.5 um (PMOS) and 1.5 um (NMOS) with 1 um predriver stacks brought the search bench to 5.52 pJ, while the search time at tt moved from 0.88 ns to 0.91 ns (search bench at tt, before and after).
+- **Breakdown by block.** The energy bench (`make energy`) runs the eight alternating searches of the search bench on a copy of the macro levels with a 10 mOhm meter in the supply of each block. 0 V sources in the same places left the macro without an operating point. On the schematic core, whose wire loads had already been removed for the drawn core, it gave the figures below at tt (energy bench, 2026-12-23).
+
+  | block | before, pJ | after, pJ |
+  |---|---|---|
+  | carm_core: match-line precharge, sense, flag latches, MATCH | 2.07 | 2.04 |
+  | carm_prewr x8: line charge, drivers, predrivers, grounding, D and M latches | 1.81 | 1.36 |
+  | carm_timing: phase drivers and their lines (INLAT, GND_BL, PCHML_B, FLAGEN, SEN) | 1.01 | 0.98 |
+  | carm_wldrv x16, carm_predec, carm_replica, carm_sense x8 | 0.09 | 0.09 |
+  | total | 4.98 | 4.47 |
+
+  The review estimated about 0.45 pJ more once the bit and match lines are extracted, which would have left 2% against the limit. In carm_prewr the line drivers went from 3.5 and 1.5 um to 2.0 and 1.0 um, their predriver inverters from 1.26/1.68 to 0.84/1.26 um, the predriver stacks from 1.0 to 0.7 um, and the grounding devices from 1.0 to 0.6 um with their gate from 0.84/1.26 to 0.42/0.84 um. The search time at tt went from 0.831 to 0.854 ns, 1.33 ns at ss_cold and 1.05 ns at fs_hot, and the compact, handover and read benches still pass at fs_hot and ss_cold (search bench at the three corners, schematic core without wire loads, 2026-12-23). The far end of a 50 fF line now reaches 50% 0.29 ns after SEN at tt and 0.42 ns at ss_cold (prewr_drive block run).
