@@ -35,6 +35,10 @@ build/layout/carm_core.gds: layout/carm_core.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/carm_core.py $@
 
+# The committed picture of the drawn core
+doc/carm_core.png: build/layout/carm_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # BENCH STIMULI
 stimuli: $(STIMULI)
 

@@ -173,7 +173,10 @@ Third review
      - A cell mirrored about its vertical axis shorts q to qb where the
        cross-couple crosses the axis.
      - serious
-     - CELL_FIX
+     - The cell is point-symmetric. The qb half is the q half turned by 180
+       degrees, with VSS on both horizontal edges, so both cross-couples have
+       the same geometry on the same layers. The extracted q/qb ratio is 1.004
+       and the BL/BLB ratio 1.003.
      - core bench prints the extracted q/qb and BL/BLB capacitance ratios
        (signoff/carm_core.toml), recorded in the design notes.
    * - C4
