@@ -70,14 +70,14 @@ NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
 @dataclass
 class Result:
     figures: dict = field(default_factory=dict)
-    rows: list = field(default_factory=list)       # (name, status, text)
+    rows: list = field(default_factory=list)       # (name, status, text, condition)
     problems: list = field(default_factory=list)
 
     @property
     def misses(self):
         found = [f'{name} = {value:g}' for name, value in self.figures.items()
                  if (name == 'errors' or name.endswith('_errors')) and value != 0]
-        found += [f'row {name} {status}' for name, status, _ in self.rows if not status.startswith('met')]
+        found += [f'row {name} {status}' for name, status, *_ in self.rows if not status.startswith('met')]
         return found + self.problems
 
 
@@ -87,7 +87,8 @@ def parse_output(text, bench):
     for line in text.splitlines():
         row = re.match(r'^row (\S+), ([^:]+): (.*)$', line)
         if row:
-            result.rows.append((row.group(1), row.group(2).strip(), row.group(3).strip()))
+            result.rows.append((row.group(1), row.group(2).strip(), row.group(3).strip(),
+                                condition(row.group(3))))
             continue
         summary = re.match(rf'^{re.escape(bench)} [^:]*: (.*)$', line)
         if summary:
@@ -99,6 +100,31 @@ def parse_output(text, bench):
     if not result.figures and not result.rows:
         result.problems.append('no figure printed')
     return result
+
+
+def condition(text):
+    """Corner and settings that a row verdict names, as 'ss_cold temp=85'."""
+    found = re.search(r' at (\S+(?: \w+=\S+?)*)(?:,| sample|;|$)', text)
+    if not found:
+        return ''
+    words = found.group(1).split()
+    settings = []
+    for word in words[1:]:
+        name, value = word.split('=', 1)
+        try:
+            value = f'{float(value):g}'
+        except ValueError:
+            pass
+        settings.append(f'{name}={value}')
+    return ' '.join([words[0]] + settings)
+
+
+def wanted(crossing):
+    """The condition of a row run at the crossing itself, not at a setting of its own."""
+    arguments = list(crossing.arguments)
+    corner = arguments[arguments.index('--corner') + 1]
+    settings = [arguments[k + 1] for k, word in enumerate(arguments) if word == '--at']
+    return condition(' at ' + ' '.join([corner] + settings))
 
 
 def command(run, crossing, out, jobs):
@@ -119,9 +145,9 @@ def execute(run, crossing, folder, jobs):
     return result
 
 
-def cell(run, result):
+def cell(run, result, crossing):
     parts = [f'{name} {result.figures[name]:.3g}' for name in run.figures if name in result.figures]
-    parts += [f'{name} {text.split(" (")[0]}' for name, _, text in result.rows]
+    parts += [f'{name} {text.split(" (")[0]}' for name, _, text, where in result.rows if where == wanted(crossing)]
     missing = [name for name in run.figures if name not in result.figures]
     if missing:
         result.problems.append(f'missing {", ".join(missing)}')
@@ -139,9 +165,13 @@ def report(results, commit, date):
         factor = WIRE_FACTOR[crossing.wire]
         lines.append(f'| {crossing.title} | {crossing.process} | {crossing.vdd} | {crossing.temp} | '
                      f'{"nominal" if factor == 1 else f"{factor:g} times the estimated loads"} |')
-    lines += ['', 'The wire factor scales the estimated loads of the undrawn levels and of the block '
-              'benches. The extracted capacitance of the drawn core is not scaled, so the core bench and '
-              'the core inside the macro runs see the same wire at every crossing.', '']
+    lines += ['', 'The wire factor scales the estimated loads of the undrawn macro levels '
+              '(spice/carm_macro_loads.sp), so it moves the read bench. The loads of the block benches '
+              'stand for wire and devices together and are not scaled, and the extracted capacitance of '
+              'the drawn core is not scaled either, so the block benches and the core bench see the '
+              'capacitance of the transistor corner at the two passive crossings. Rows of a mismatch '
+              'bench are shown where they ran at the crossing itself. A miss lists a nonzero error '
+              'figure, a row not met or a run that gave no figure.', '']
     header = '| block | bench | ' + ' | '.join(c.title for c in CROSSINGS) + ' |'
     lines += [header, '|' + '---|' * (len(CROSSINGS) + 2)]
     misses = []
@@ -149,7 +179,7 @@ def report(results, commit, date):
         cells = []
         for crossing in CROSSINGS:
             result = results[run.bench, crossing.name]
-            cells.append(cell(run, result))
+            cells.append(cell(run, result, crossing))
             misses += [f'{run.bench} at {crossing.title}: {miss}' for miss in result.misses]
         lines.append(f'| {run.block} | {run.bench} | ' + ' | '.join(cells) + ' |')
     lines += ['', '## Misses', '']

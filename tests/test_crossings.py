@@ -32,6 +32,7 @@ def test_errors_figure_is_a_miss():
 def test_mismatch_row():
     result = crossings.parse_output(MISMATCH, 'write')
     assert result.rows[0][:2] == ('write_margin', 'met on the schematic')
+    assert result.rows[0][3] == 'ff_hot vdd=1.62'
     assert result.figures['margin_vdd'] == pytest.approx(0.27405)
     assert result.misses == []
 
@@ -50,5 +51,19 @@ def test_no_figure_is_a_problem(text):
 def test_missing_table_figure_is_a_miss():
     run = crossings.Run('carm_cell', crossings.BLOCKS, 'cell_rw', 0, ('write_ns', 'hold_ns'))
     result = crossings.parse_output(PLAIN, 'cell_rw')
-    text = crossings.cell(run, result)
+    text = crossings.cell(run, result, crossings.CROSSINGS[0])
     assert 'write_ns 0.124' in text and 'miss: missing hold_ns' in text
+
+
+def test_conditions_of_rows_and_crossings():
+    assert crossings.condition('0 bits (at most 0) at ss_cold temp=85.0 sample 22') == 'ss_cold temp=85'
+    assert crossings.condition('378 mV (at least 120) at ss_cold, 3sigma of 30 samples') == 'ss_cold'
+    assert [crossings.wanted(c) for c in crossings.CROSSINGS] == [
+        'ss_cold temp=85', 'ff_hot vdd=1.62', 'ff_hot temp=-40', 'ss_cold', 'ff_hot']
+
+
+def test_row_at_its_own_setting_is_left_out_of_the_cell():
+    text = MISMATCH + 'row write_hot, met on the schematic: 0.2 VDD (at least 0.1) at ff_hot vdd=1.62 temp=85\n'
+    run = crossings.Run('carm_cell', crossings.MACRO, 'write', 30, ())
+    shown = crossings.cell(run, crossings.parse_output(text, 'write'), crossings.CROSSINGS[1])
+    assert 'write_margin' in shown and 'write_hot' not in shown

@@ -53,3 +53,11 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   | total | 4.98 | 4.47 |
 
   The review estimated about 0.45 pJ more once the bit and match lines are extracted, which would have left 2% against the limit. In carm_prewr the line drivers went from 3.5 and 1.5 um to 2.0 and 1.0 um, their predriver inverters from 1.26/1.68 to 0.84/1.26 um, the predriver stacks from 1.0 to 0.7 um, and the grounding devices from 1.0 to 0.6 um with their gate from 0.84/1.26 to 0.42/0.84 um. The search time at tt went from 0.831 to 0.854 ns, 1.33 ns at ss_cold and 1.05 ns at fs_hot, and the compact, handover and read benches still pass at fs_hot and ss_cold (search bench at the three corners, schematic core without wire loads, 2026-12-23). The far end of a 50 fF line now reaches 50% 0.29 ns after SEN at tt and 0.42 ns at ss_cold (prewr_drive block run).
+
+## Drawn core
+
+- **Cell.** carm_cell is drawn point-symmetric at 5.2 by 3.0 um, against the 5.0 by 4.0 um of the estimates. The qb half is the q half turned by 180 degrees, with VSS on both horizontal edges, so the two cross-couples have the same geometry. The word line runs on met3 and the match line on met1 through the middle of the cell, the bit lines on met2 0.42 um either side of the centre, and VDD on met2 at every column boundary. Odd rows are mirrored so that two rows share each VSS rail and its taps. The width is set by the 1.0 um pull-down, the n-well spacing and one poly contact lane. The block is 50.9 by 50.1 um with its match sense of 8.9 um a row.
+- **Extracted balance.** In the capacitance-only extraction q and qb of one cell carry 0.918 and 0.914 fF of wiring (ratio 1.004), and BL0 and BLB0 16.48 and 16.43 fF (ratio 1.003). A match line carries 9.8 fF of wiring and a word line 12.6 fF (core bench, extracted, tt). The read margin was not rerun with the extracted cell capacitance, since q and qb differ by under 1%.
+- **Match-line drains.** A met1 joint between the two XOR drains of a cell added about 2.2 fF of wire, more than the diffusion it saved, so the drains are joined on li. That gives about 0.7 fF less a match line than one shared diffusion.
+- **Search after extraction.** The one-bit-miss search from the line drivers to MATCH takes 0.42 ns on the schematic core, which has no wire load, and 0.61 ns on the extraction (core bench, tt). In the macro the search time is 1.02 ns at tt and 1.60 ns at ss_cold, against 0.85 and 1.33 ns with the schematic core (search bench, 2026-12-23). One extracted search run at ss_cold took 321 s of CPU and 2.4 GB, which was checked before the core's layout key was committed.
+- **Energy after extraction.** The search bench gives 5.74 pJ a search at tt on the extracted core, 4.4% under the limit, and 4.92 pJ with four columns masked. The energy bench splits it as carm_core 2.70 pJ, carm_prewr 1.78 pJ, carm_timing 1.17 pJ and the rest 0.09 pJ (energy bench, extracted core, tt, 2026-12-23). Against the schematic core, extraction added 0.65 pJ in the match lines, 0.42 pJ in the bit lines and 0.20 pJ in PCHML_B and FLAGEN, which run through the core.
