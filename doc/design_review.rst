@@ -118,11 +118,12 @@ Second review
        extraction, 2.85 ns on the schematic becomes 3.13 ns on the drawn core
        and no row shows it.
      - serious
-     - A configuration of kind analog for carm_core that runs the search
-       bench on its extracted netlist at every corner, with DRC and LVS of
-       the drawn core.
-     - not built: the core is not drawn yet. The configuration and its rows
-       are listed in signoff/pending.
+     - The core is drawn and every macro bench simulates its extraction. A
+       configuration of kind analog for carm_core holds DRC, LVS and a
+       one-bit-miss search from the line drivers to MATCH.
+     - search bench on the extracted core at every corner (rows
+       ``search_time``, ``miss_level``, ``match_level``); core bench in
+       signoff/carm_core.toml (row ``core_search_time``).
    * - S2
      - MATCH and Q arrive 8 and 9 ns after the rising edge. A generic input
        delay and any logic ahead of the first register would hide a wrong
