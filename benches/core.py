@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, first_crossing, read_raw, sample  # noqa: E402
 from scenarios import ScenarioError, load  # noqa: E402
+from stimulus import preload  # noqa: E402
 
 WORDS = 16
 BITS = 8
@@ -114,12 +115,7 @@ def deck(header, netlist, flat, stored):
     pins = ' '.join(f'bl{b} blb{b}' for b in range(BITS)) + ' ' + ' '.join(['wl'] * WORDS)
     pins += ' ' + ' '.join(f'match{w}' for w in range(WORDS)) + ' pchml_b flagen vdd 0'
     loads = '\n'.join(f'cmatch{w} match{w} 0 10f' for w in range(WORDS))
-    initial = []
-    for word, value in enumerate(stored):
-        for bit in range(BITS):
-            one = (value >> bit) & 1
-            initial.append(f'.ic v({node(word, bit, "q", flat)})={{{"vdd" if one else "0"}}} '
-                           f'v({node(word, bit, "qb", flat)})={{{"0" if one else "vdd"}}}')
+    initial = preload(stored, lambda word, bit, side: node(word, bit, side, flat))
     saved = ['v(vdd)', 'v(sen)', f'v(match{MISS_WORD})', f'v(match{MATCH_WORD})',
              f'v({line_node(MISS_WORD, flat)})', f'v({line_node(MATCH_WORD, flat)})']
     return DECK.format(header=header, netlist=netlist, controls='\n'.join(controls),

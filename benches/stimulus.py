@@ -12,13 +12,14 @@ PINS = (['op_rd', 'op_wr', 'op_sr', 'op_cp'] + [f'a{i}' for i in range(4)]
 
 
 
-def preload(words):
+def preload(words, node=cell_node):
+    """.ic lines that store the words, node(word, bit, side) naming each storage node."""
     lines = []
     for word, value in enumerate(words):
         for bit in range(BITS):
             one = (value >> bit) & 1
-            lines.append(f'.ic v({cell_node(word, bit, "q")})={{{"vdd" if one else "0"}}} '
-                         f'v({cell_node(word, bit, "qb")})={{{"0" if one else "vdd"}}}')
+            lines.append(f'.ic v({node(word, bit, "q")})={{{"vdd" if one else "0"}}} '
+                         f'v({node(word, bit, "qb")})={{{"0" if one else "vdd"}}}')
     return lines
 
 
