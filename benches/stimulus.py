@@ -11,7 +11,6 @@ PINS = (['op_rd', 'op_wr', 'op_sr', 'op_cp'] + [f'a{i}' for i in range(4)]
         + [f'm{i}' for i in range(BITS)])
 
 
-
 def preload(words, node=cell_node):
     """.ic lines that store the words, node(word, bit, side) naming each storage node."""
     lines = []
