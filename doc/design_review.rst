@@ -138,7 +138,8 @@ Second review
      - minor
      - The sf skew is held at 85 C as well. With the corrected read margin
        measurement (see the design notes) the cell gives 267 mV at sf and
-       85 C against 299 mV at sf_cold, so the case holds.
+       85 C against 299 mV at sf_cold (snm bench on the schematic cell,
+       CI run on a3c51d2), so the case holds.
      - snm bench at sf, 1.62 V and 85 C with 30 samples (row
        ``read_snm_sf_hot``).
 
@@ -177,7 +178,7 @@ Third review
      - The cell is point-symmetric. The qb half is the q half turned by 180
        degrees, with VSS on both horizontal edges, so both cross-couples have
        the same geometry on the same layers. The extracted q/qb ratio is 1.004
-       and the BL/BLB ratio 1.003.
+       and the BL/BLB ratio 1.003 (core bench on the extracted core, tt).
      - core bench prints the extracted q/qb and BL/BLB capacitance ratios
        (signoff/carm_core.toml), recorded in the design notes.
    * - C4

@@ -33,6 +33,11 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
   The cause was the mirror PMOS, not the tail. At sf, 1.62 V and -40 C the 4/0.3 um device needs up to 1.25 V of |Vgs|, which pins the mirror node low and lets the fast NMOS pair pull both outputs down. At L 0.15 its threshold is lower and the mirror node stays high, and the shorter tail gives the preamplifier the current that the slow-NMOS hot case needs. The read bench gives 1.23 ns access at tt and the compact and system benches pass at tt with the new stage.
 
+## Benches
+
+- **Stored words lost on the extracted core.** The first search run on the extracted core reported `IC on non-existent node` for every cell and started from unknown words. The .ic and .save lines named the storage and match-line nodes hierarchically (xrow3.xcell5.q), while the extraction is flat (xrow3_xcell5_q), and signoff does not translate the names. The stimuli and checks now take the node names from one place, `cell_node` and `line_node` in benches/scenarios.py, which give the flat names, and the search run at ss_cold then stored every word.
+- **A write-cycle check that caught the compact.** The timing_phases block run printed only `done = 1`. Its unused DW check took the maximum of DW from 30 ns, which falls in the E phase of the compact before the write, so DW was always high there. The window now starts at 36 ns, in the write cycle, and the bench prints its phase times and an error count.
+
 ## Cell margins
 
 - **A folded butterfly read as a closed eye.** With 0.84 um pull-downs, sample 21 of the snm bench at sf_cold gave 1.4 mV while the other 29 gave 259 to 348 mV, which set the mean minus 3 sigma to 126 mV. In that sample the two read transfer curves run at a gain near one over 0.2 V and cross three times there, so the butterfly has a small third stable point between two metastable ones. The measurement took the eye of each metastable point up to its neighbouring crossing and found only the small lobes. It now ends the eye of each stored state at the first and the last metastable point, which gives 264 mV at sf_cold and 231 mV at sf, 85 C for the same cell (snm bench, 2026-12-23). The case is kept as a test with a known answer. With the corrected figure the sf cell is worse hot than cold, so the project row read_snm_sf_hot holds the worst read margin.
