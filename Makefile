@@ -69,31 +69,33 @@ crossings: all
 
 # LOGIC
 IVERILOG = iverilog -g2012 -Wall -Wno-timescale
-RTL_SOURCES = rtl/sukmatch_ctrl.sv
+RTL_SOURCES = rtl/sukmatch_pkg.sv rtl/sukmatch_ctrl.sv
 
 .PHONY: logic-bench logic-reset logic-system cosim
 
 rtl: build/rtl/sukmatch_ctrl.v
 
+# yosys reads the RTL through slang, because read_verilog takes no package import
+# inside a module.
 build/rtl/sukmatch_ctrl.v: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall $(RTL_SOURCES)
-	yosys -q -l build/rtl/yosys.log -p 'read_verilog -sv $(RTL_SOURCES); synth -top sukmatch_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*; write_verilog -noattr $@'
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL_SOURCES) --top sukmatch_ctrl; synth -top sukmatch_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH_*; write_verilog -noattr $@'
 
-build/tb/sukmatch_ctrl_tb.vvp: tb/carm_macro_beh.sv tb/sukmatch_ctrl_tb.sv $(RTL_SOURCES)
+build/tb/sukmatch_ctrl_tb.vvp: $(RTL_SOURCES) tb/carm_macro_beh.sv tb/sukmatch_ctrl_tb.sv
 	@mkdir -p build/tb
 	$(IVERILOG) -s sukmatch_ctrl_tb -o $@ $^
 
-build/tb/reset_test.vvp: tb/carm_macro_beh.sv tb/reset_test.sv $(RTL_SOURCES)
+build/tb/reset_test.vvp: $(RTL_SOURCES) tb/carm_macro_beh.sv tb/reset_test.sv
 	@mkdir -p build/tb
 	$(IVERILOG) -s reset_test -o $@ $^
 
-build/tb/system_top_tb.vvp: tb/carm_macro_beh.sv tb/system_top_tb.sv tb/system_top.sv $(RTL_SOURCES)
+build/tb/system_top_tb.vvp: $(RTL_SOURCES) tb/carm_macro_beh.sv tb/system_top_tb.sv tb/system_top.sv
 	@mkdir -p build/tb
 	$(IVERILOG) -s system_top_tb -o $@ $^
 
 # system_top must be the only root module, since ivlng takes the first root's ports.
-build/tb/system_top.vvp: tb/system_top.sv $(RTL_SOURCES)
+build/tb/system_top.vvp: $(RTL_SOURCES) tb/system_top.sv
 	@mkdir -p build/tb
 	$(IVERILOG) -s system_top -o $@ $^
 
@@ -108,3 +110,40 @@ logic-system: build/tb/system_top_tb.vvp
 	vvp -n $< +constant_macro
 
 cosim: build/tb/system_top.vvp
+
+# TRAFFIC
+# Random traffic on the controller and the macro under cocotb, each response
+# checked against the Python reference.
+TRAFFIC_SEEDS = 1 2 3 4
+
+.PHONY: traffic traffic-long
+
+traffic:
+	python3 tb/traffic_run.py --commands 5000 --seed 1 --build build/traffic/ci
+
+traffic-long:
+	for seed in $(TRAFFIC_SEEDS); do \
+	  python3 tb/traffic_run.py --commands 25000 --seed $$seed --build build/traffic/long_$$seed || exit 1; \
+	done
+
+# FIGURES
+# Outside CI, and matplotlib must be installed. The datasheet plots in doc/ come
+# from their own signoff sim runs in FIGURE_RUNS, at most two at a time, since a
+# macro run holds about 2.5 GB. REPORT=build/signoff/sukmatch/report.json takes the
+# corner search times from a signoff run instead. figures-plot redraws from runs
+# made earlier, and noise runs the sense preamplifier noise at tt and ss_cold.
+FIGURE_RUNS ?= build/figures
+REPORT ?=
+
+.PHONY: figures figures-plot noise
+
+figures: all
+	python3 benches/energy.py netlist build/benches
+	python3 benches/figures.py simulate --out $(FIGURE_RUNS) -j 2 $(if $(REPORT),--report $(REPORT))
+	python3 benches/figures.py plot --runs $(FIGURE_RUNS) $(if $(REPORT),--report $(REPORT))
+
+figures-plot:
+	python3 benches/figures.py plot --runs $(FIGURE_RUNS) $(if $(REPORT),--report $(REPORT))
+
+noise: all
+	signoff sim benches/blocks/blocks.toml sense_noise --corner tt,ss_cold

@@ -2,8 +2,12 @@ export DESIGN_NAME     = sukmatch_ctrl
 export DESIGN_NICKNAME = sukmatch_ctrl
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(SUKMATCH_ROOT)/rtl/sukmatch_ctrl.sv
+export VERILOG_FILES = $(SUKMATCH_ROOT)/rtl/sukmatch_pkg.sv $(SUKMATCH_ROOT)/rtl/sukmatch_ctrl.sv
 export SDC_FILE      = $(SUKMATCH_ROOT)/flow/constraint.sdc
+
+# The controller imports its package inside the module, which read_verilog
+# rejects, so synthesis reads the RTL through slang.
+export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
 # ss at 100 C and 1.60 V covers the macro's slowest supply and temperature,

@@ -29,20 +29,7 @@ module sukmatch_ctrl (
   input  logic [15:0] match
 );
 
-  // COMMAND AND RESPONSE CODES
-  localparam logic [2:0] CMD_WRITE  = 3'd0;
-  localparam logic [2:0] CMD_READ   = 3'd1;
-  localparam logic [2:0] CMD_SEARCH = 3'd2;
-  localparam logic [2:0] CMD_TOKEN  = 3'd3;
-  localparam logic [2:0] CMD_CLEAR  = 3'd4;
-
-  localparam logic [2:0] RSP_DATA      = 3'd0;
-  localparam logic [2:0] RSP_MATCH     = 3'd1;
-  localparam logic [2:0] RSP_MISS      = 3'd2;
-  localparam logic [2:0] RSP_PUSHED    = 3'd3;
-  localparam logic [2:0] RSP_COMPACTED = 3'd4;
-  localparam logic [2:0] RSP_FULL      = 3'd5;
-  localparam logic [2:0] RSP_DONE      = 3'd6;
+  import sukmatch_pkg::*;
 
   // Work carried along with an operation while the macro answers
   localparam logic [2:0] STAGE_NONE   = 3'd0;
@@ -50,6 +37,7 @@ module sukmatch_ctrl (
   localparam logic [2:0] STAGE_DONE   = 3'd2;
   localparam logic [2:0] STAGE_SEARCH = 3'd3;
   localparam logic [2:0] STAGE_TOKEN  = 3'd4;
+  localparam logic [2:0] STAGE_ERROR  = 3'd5;
 
   logic [2:0]  issued_stage;   // operation launched at the last edge
   logic [3:0]  issued_addr;
@@ -168,7 +156,7 @@ module sukmatch_ctrl (
             count        <= 5'd0;
             issued_stage <= STAGE_DONE;
           end
-          default: issued_stage <= STAGE_DONE;
+          default: issued_stage <= STAGE_ERROR;
         endcase
       end
 
@@ -192,6 +180,13 @@ module sukmatch_ctrl (
           STAGE_DONE: begin
             rsp_valid <= 1'b1;
             rsp_kind  <= RSP_DONE;
+            rsp_addr  <= sensed_addr;
+            rsp_data  <= 8'd0;
+            rsp_last  <= 1'b1;
+          end
+          STAGE_ERROR: begin
+            rsp_valid <= 1'b1;
+            rsp_kind  <= RSP_ERROR;
             rsp_addr  <= sensed_addr;
             rsp_data  <= 8'd0;
             rsp_last  <= 1'b1;

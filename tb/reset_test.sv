@@ -2,6 +2,8 @@
 
 module reset_test;
 
+  import sukmatch_pkg::*;
+
   localparam int OUTPUTS = 15;
 
   logic        clk = 1'b0;
@@ -93,28 +95,39 @@ module reset_test;
     @(posedge clk);
     checking = 1'b1;
     @(posedge clk);
-    rst_n     <= 1'b1;
-    cmd_valid <= 1'b0;
+    rst_n <= 1'b1;
 
-    // Idle with unknown macro outputs
+    // Unknown operation on the first edge after reset, macro outputs still unknown
+    send(3'd5, 4'd6, 8'bx, 8'bx);
     repeat (8) @(posedge clk);
 
     // Traffic through the macro model
     use_model = 1'b1;
-    send(3'd0, 4'd0, 8'h31, 8'h00);
-    send(3'd0, 4'd1, 8'h31, 8'h00);
-    send(3'd1, 4'd1, 8'h00, 8'h00);
-    send(3'd2, 4'd0, 8'h31, 8'h00);
-    send(3'd3, 4'd0, 8'h31, 8'h00);
-    send(3'd3, 4'd0, 8'h55, 8'h0f);
-    send(3'd4, 4'd0, 8'h00, 8'h00);
-    send(3'd7, 4'd0, 8'h00, 8'h00);
+    send(CMD_WRITE, 4'd0, 8'h31, 8'h00);
+    send(CMD_WRITE, 4'd1, 8'h31, 8'h00);
+    send(CMD_READ, 4'd1, 8'h00, 8'h00);
+    send(3'd6, 4'd1, 8'bx, 8'bx);
+    send(CMD_SEARCH, 4'd0, 8'h31, 8'h00);
+    send(3'd7, 4'd2, 8'bx, 8'bx);
+    send(CMD_TOKEN, 4'd0, 8'h31, 8'h00);
+    send(CMD_TOKEN, 4'd0, 8'h55, 8'h0f);
+    send(CMD_CLEAR, 4'd0, 8'h00, 8'h00);
+    send(3'd7, 4'd0, 8'bx, 8'bx);
     repeat (8) @(posedge clk);
 
     for (int i = 0; i < OUTPUTS; i++)
       if (unknown[i])
         $display("unknown after reset: %s", names[i]);
     $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+  // WATCHDOG
+  // An unknown cmd_ready can hold send() forever. The watchdog prints no figure,
+  // so benches/logic.sh fails on a hung test.
+  initial begin
+    #100us;
+    $display("watchdog: reset test did not finish");
     $finish;
   end
 

@@ -2,19 +2,7 @@
 
 module sukmatch_ctrl_tb;
 
-  localparam logic [2:0] CMD_WRITE  = 3'd0;
-  localparam logic [2:0] CMD_READ   = 3'd1;
-  localparam logic [2:0] CMD_SEARCH = 3'd2;
-  localparam logic [2:0] CMD_TOKEN  = 3'd3;
-  localparam logic [2:0] CMD_CLEAR  = 3'd4;
-
-  localparam logic [2:0] RSP_DATA      = 3'd0;
-  localparam logic [2:0] RSP_MATCH     = 3'd1;
-  localparam logic [2:0] RSP_MISS      = 3'd2;
-  localparam logic [2:0] RSP_PUSHED    = 3'd3;
-  localparam logic [2:0] RSP_COMPACTED = 3'd4;
-  localparam logic [2:0] RSP_FULL      = 3'd5;
-  localparam logic [2:0] RSP_DONE      = 3'd6;
+  import sukmatch_pkg::*;
 
   localparam logic [3:0] MACRO_NOP     = 4'b0000;
   localparam logic [3:0] MACRO_READ    = 4'b1000;
@@ -64,7 +52,7 @@ module sukmatch_ctrl_tb;
   int          failures = 0;
 
   int covered_match = 0, covered_miss = 0, covered_compact = 0, covered_top = 0;
-  int covered_push = 0, covered_full = 0, covered_multi = 0;
+  int covered_push = 0, covered_full = 0, covered_multi = 0, covered_error = 0;
 
   logic [7:0] pool [8];
 
@@ -142,8 +130,10 @@ module sukmatch_ctrl_tb;
         ref_count = 0;
         expected.push_back(pack(RSP_DONE, addr, 8'd0, 1'b1));
       end
-      default:
-        expected.push_back(pack(RSP_DONE, addr, 8'd0, 1'b1));
+      default: begin
+        expected.push_back(pack(RSP_ERROR, addr, 8'd0, 1'b1));
+        covered_error++;
+      end
     endcase
   endtask
 
@@ -270,7 +260,8 @@ module sukmatch_ctrl_tb;
 
   // DIRECTED CASES
   task automatic directed();
-    int stalled;
+    int         stalled;
+    logic [7:0] saved [16];
 
     // Reset
     if (cmd_ready !== 1'b1 || count !== 5'd0 || rsp_valid !== 1'b0 ||
@@ -278,6 +269,17 @@ module sukmatch_ctrl_tb;
       failures++;
       $display("reset: ready %b count %0d rsp_valid %b ops %b", cmd_ready, count, rsp_valid,
                {op_rd, op_wr, op_sr, op_cp});
+    end
+
+    // Unknown operation as the first command after reset
+    trace.delete();
+    send(3'd7, 4'd15, 8'hff, 8'h00);
+    wait_idle();
+    want(RSP_ERROR, 4'd15, 8'h00, 1'b1);
+    check_answers("unknown operation after reset");
+    if (trace_ops(MACRO_NOP) != trace.size()) begin
+      failures++;
+      $display("unknown operation after reset drove the macro");
     end
 
     // Write words 0 to 5, back to back
@@ -386,12 +388,47 @@ module sukmatch_ctrl_tb;
     want(RSP_PUSHED, 4'd0, 8'h00, 1'b1);
     check_answers("clear");
 
-    // Unknown operation answers DONE and changes nothing
-    send(3'd6, 4'd9, 8'haa, 8'h55);
+    // Every unknown operation answers ERROR and leaves the macro alone
+    for (int w = 0; w < 16; w++)
+      saved[w] = macro.memory[w];
+    trace.delete();
+    send(3'd5, 4'd3, 8'h5a, 8'h00);
+    send(3'd6, 4'd15, 8'hff, 8'hff);
+    send(3'd7, 4'd9, 8'haa, 8'h55);
     wait_idle();
-    want(RSP_DONE, 4'd9, 8'h00, 1'b1);
-    check_answers("unknown operation");
-    check_memory("unknown operation");
+    want(RSP_ERROR, 4'd3, 8'h00, 1'b1);
+    want(RSP_ERROR, 4'd15, 8'h00, 1'b1);
+    want(RSP_ERROR, 4'd9, 8'h00, 1'b1);
+    check_answers("unknown operations 5, 6 and 7");
+    if (trace_ops(MACRO_NOP) != trace.size()) begin
+      failures++;
+      $display("unknown operations drove the macro");
+    end
+
+    // Read-back after the unknown operations
+    for (int w = 0; w < 16; w++)
+      send(CMD_READ, 4'(w), 8'h00, 8'h00);
+    wait_idle();
+    for (int w = 0; w < 16; w++)
+      want(RSP_DATA, 4'(w), saved[w], 1'b1);
+    check_answers("read-back after unknown operations");
+    check_memory("unknown operations");
+
+    // Error answers keep their place among the others
+    send(CMD_WRITE, 4'd1, 8'h26, 8'h00);
+    send(3'd5, 4'd7, 8'h26, 8'h00);
+    send(CMD_READ, 4'd1, 8'h00, 8'h00);
+    send(3'd6, 4'd2, 8'h00, 8'h00);
+    send(CMD_SEARCH, 4'd0, 8'h26, 8'h00);
+    send(3'd7, 4'd0, 8'h00, 8'h00);
+    wait_idle();
+    want(RSP_DONE, 4'd1, 8'h00, 1'b1);
+    want(RSP_ERROR, 4'd7, 8'h00, 1'b1);
+    want(RSP_DATA, 4'd1, 8'h26, 1'b1);
+    want(RSP_ERROR, 4'd2, 8'h00, 1'b1);
+    want(RSP_MATCH, 4'd1, 8'h00, 1'b1);
+    want(RSP_ERROR, 4'd0, 8'h00, 1'b1);
+    check_answers("unknown operations among others");
 
     // Command while busy waits on cmd_ready
     send(CMD_WRITE, 4'd1, 8'h31, 8'h00);
@@ -419,6 +456,30 @@ module sukmatch_ctrl_tb;
     if (stalled != 4) begin
       failures++;
       $display("command while busy: held for %0d cycles, expected 4", stalled);
+    end
+
+    // Unknown operation waits until the last match has been reported
+    send(CMD_SEARCH, 4'd0, 8'h31, 8'h00);
+    cmd_valid <= 1'b1;
+    cmd_op    <= 3'd7;
+    cmd_addr  <= 4'd4;
+    stalled = 0;
+    @(posedge clk);
+    while (cmd_ready !== 1'b1) begin
+      stalled++;
+      @(posedge clk);
+    end
+    reference_apply(3'd7, 4'd4, 8'h00, 8'h00);
+    cmd_valid <= 1'b0;
+    wait_idle();
+    want(RSP_MATCH, 4'd0, 8'h00, 1'b0);
+    want(RSP_MATCH, 4'd1, 8'h00, 1'b0);
+    want(RSP_MATCH, 4'd2, 8'h00, 1'b1);
+    want(RSP_ERROR, 4'd4, 8'h00, 1'b1);
+    check_answers("unknown operation during match reports");
+    if (stalled != 4) begin
+      failures++;
+      $display("unknown operation during match reports: held for %0d cycles, expected 4", stalled);
     end
     check_memory("directed");
   endtask
@@ -482,9 +543,9 @@ module sukmatch_ctrl_tb;
     seen.delete();
     random_traffic();
 
-    $display("coverage: match %0d multi %0d miss %0d compact %0d top %0d push %0d full %0d",
+    $display("coverage: match %0d multi %0d miss %0d compact %0d top %0d push %0d full %0d error %0d",
              covered_match, covered_multi, covered_miss, covered_compact, covered_top,
-             covered_push, covered_full);
+             covered_push, covered_full, covered_error);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -17,18 +17,7 @@ module system_top (
   output logic        done
 );
 
-  localparam logic [2:0] CMD_WRITE  = 3'd0;
-  localparam logic [2:0] CMD_READ   = 3'd1;
-  localparam logic [2:0] CMD_SEARCH = 3'd2;
-  localparam logic [2:0] CMD_TOKEN  = 3'd3;
-
-  localparam logic [2:0] RSP_DATA      = 3'd0;
-  localparam logic [2:0] RSP_MATCH     = 3'd1;
-  localparam logic [2:0] RSP_MISS      = 3'd2;
-  localparam logic [2:0] RSP_PUSHED    = 3'd3;
-  localparam logic [2:0] RSP_COMPACTED = 3'd4;
-  localparam logic [2:0] RSP_FULL      = 3'd5;
-  localparam logic [2:0] RSP_DONE      = 3'd6;
+  import sukmatch_pkg::*;
 
   localparam int STEPS       = 16;
   localparam int TIMEOUT     = 6;   // clocks without an answer while one is owed
@@ -154,7 +143,12 @@ module system_top (
         end else begin
           owe(RSP_FULL, 4'd0, 8'h00, 1'b1);
         end
-      default: ;
+      CMD_CLEAR: begin
+        words = 0;
+        owe(RSP_DONE, addr, 8'h00, 1'b1);
+      end
+      default:
+        owe(RSP_ERROR, addr, 8'h00, 1'b1);
     endcase
   endtask
 
