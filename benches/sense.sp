@@ -92,6 +92,10 @@ let wrong_zero = (q_zero_strobed gt half) + (q_zero_held gt half) + (wback_zero 
 let errors = (wrong_one gt 0) + (wrong_zero gt 0)
 
 * DELAY
+* Printed only where Q has switched both ways, so a latch that never resolves
+* shows in errors rather than voiding the run.
+let t_q_rise = 0
+let t_q_fall = 0
 meas tran t_q_rise when v(q)=half rise=1
 meas tran t_q_fall when v(q)=half fall=1
 let delay_one = t_q_rise - t_strobe_one
@@ -104,7 +108,11 @@ echo "split_v = $&split"
 echo "line_split_v = $&line_split"
 echo "q_one = $&q_one"
 echo "q_zero = $&q_zero"
-echo "q_delay_ns = $&q_delay_ns"
+if delay_one > 0
+  if delay_zero > 0
+    echo "q_delay_ns = $&q_delay_ns"
+  end
+end
 echo "errors = $&errors"
 quit
 .endc
