@@ -71,11 +71,14 @@ def sources(cycles):
 
 
 def saved(name):
-    """Only the vectors that check.py reads, to keep the raw file small."""
+    """Only the vectors that check.py and the datasheet plots read, to keep the raw file small."""
     vectors = ['v(clk)', 'v(vddm)', 'i(vsupply)'] + [f'v(q{i})' for i in range(BITS)] \
         + [f'v(match{r})' for r in range(WORDS)]
     if name == 'search':
         vectors += [f'v({line_node(r)})' for r in range(WORDS)]
+    if name == 'read':
+        vectors += ['v(xmacro.strobe)', 'v(xmacro.bl0)', 'v(xmacro.blb0)']
+        vectors += [f'v(xmacro.wl{r})' for r in range(WORDS)]
     if name == 'compact':
         vectors += ['v(xmacro.strobe)'] + [f'v(xmacro.{line}{i})' for i in range(BITS) for line in ('bl', 'blb')]
         vectors += [f'v(xmacro.wl{r})' for r in range(WORDS)]
