@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / 'benches'))
 from measure import MeasureError, first_crossing, read_raw, sample  # noqa: E402
@@ -81,19 +83,19 @@ def load_deck(header, netlist, wires, supply):
     lines += [f'cword_wire word_wl 0 {wires["wl_ff"]:.4g}f', f'iword 0 word_wl {step()}', '.ic v(word_wl)=0',
               'rword word_wl 0 1g']
 
-    # DC: one mismatched stack (q = 1, BLB high) against the match-line level,
-    # the open flag against the match-line level, and one cell read current
-    lines += ['xstack low vdd low stack_ml vdd 0 carm_cell', 'vstack stack_ml 0 {vdd}',
-              '.nodeset v(xstack.q)={vdd} v(xstack.qb)=0',
-              'xtrip trip_ml vdd vdd trip_match vdd 0 carm_mlsense', 'vtrip trip_ml 0 {vdd}',
-              'xread read_bl vdd vdd vdd vdd 0 carm_cell', 'vread read_bl 0 {vdd}',
-              '.nodeset v(xread.q)=0 v(xread.qb)={vdd}']
+    # One mismatched stack (q = 1, BLB high) with its match line ramped from
+    # VDD to ground, and one cell's read current into a bit line at VDD. Both
+    # cells take their state from .ic in the transient, since a DC sweep can
+    # settle them either way.
+    lines += ['xstack low vdd low stack_ml vdd 0 carm_cell', ic('xstack', 1),
+              'vstack stack_ml 0 pwl(0 {vdd} 0.2n {vdd} 5n 0)',
+              'xread read_bl vdd vdd vdd vdd 0 carm_cell', ic('xread', 0), 'vread read_bl 0 {vdd}',
+              'xtrip trip_ml vdd vdd trip_match vdd 0 carm_mlsense', 'vtrip trip_ml 0 {vdd}']
 
     lines += ['.control', 'set num_threads=1', 'set filetype=ascii',
-              f'dc vstack 0 {supply:.4g} 0.05', 'write load_stack.raw v(stack_ml) i(vstack) v(vdd)',
               f'dc vtrip 0 {supply:.4g} 0.01', 'write load_trip.raw v(trip_ml) v(trip_match) v(vdd)',
-              f'dc vread {supply - 0.05:.4g} {supply:.4g} 0.05', 'write load_read.raw i(vread)',
-              'tran 10p 5n', 'write load_charge.raw v(vdd) v(cells_bl) v(column_bl) v(row_ml) v(word_wl)',
+              'tran 10p 5n', 'write load_charge.raw v(vdd) v(cells_bl) v(column_bl) v(row_ml) v(word_wl) '
+              'v(stack_ml) i(vstack) i(vread)',
               'quit', '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
@@ -109,16 +111,27 @@ def charged(time, volts, supply, current, low=0.2, high=0.8):
     return current * (stop - start) / ((high - low) * supply)
 
 
-def stack_figures(waves):
-    volts, current = waves['v(stack_ml)'], -waves['i(vstack)']
+def stack_figures(waves, start=0.2e-9, read_at=1e-9):
+    """Saturated stack current and the level where saturation ends, from the ramped match line."""
+    time = waves['time']
     supply = float(waves['v(vdd)'][0])
-    saturated = float(current[-1])
+    ramp = time >= start
+    volts, current = waves['v(stack_ml)'][ramp][::-1], -waves['i(vstack)'][ramp][::-1]
+    if (volts.size < 3 or np.any(np.diff(volts) < 0)
+            or volts[0] > 0.05 * supply or volts[-1] < 0.99 * supply):
+        raise MeasureError('the stack sweep is not a falling ramp from VDD to ground')
+    saturated = float(np.interp(supply, volts, current))
     if saturated <= 0:
         raise MeasureError('the mismatched stack draws no current')
     # conductance at the bottom of the line sets where saturation ends
     low = 0.1
-    slope = float(sample(volts, current, low)) / low
-    return {'i_stack': saturated, 'v_stack_sat': saturated / slope, 'vdd': supply}
+    slope = float(np.interp(low, volts, current)) / low
+    if slope <= 0:
+        raise MeasureError('the stack conducts nothing near ground')
+    read = -float(sample(time, waves['i(vread)'], read_at))
+    if read <= 0:
+        raise MeasureError('the read cell draws no current from its bit line')
+    return {'i_stack': saturated, 'v_stack_sat': saturated / slope, 'i_cell': read, 'vdd': supply}
 
 
 def trip_level(waves):
@@ -131,16 +144,10 @@ def trip_level(waves):
 
 
 def load_parameters(folder):
-    figures = stack_figures(read_raw(folder / 'load_stack.raw'))
-    figures['v_trip'] = trip_level(read_raw(folder / 'load_trip.raw'))
-    # read current with the bit line still at VDD, the last point of its sweep
-    read = -float(read_raw(folder / 'load_read.raw')['i(vread)'][-1])
-    if read <= 0:
-        raise MeasureError('the read cell draws no current from its bit line')
-    figures['i_cell'] = read
-
     waves = read_raw(folder / 'load_charge.raw')
-    time, supply = waves['time'], float(waves['v(vdd)'][0])
+    figures = stack_figures(waves)
+    figures['v_trip'] = trip_level(read_raw(folder / 'load_trip.raw'))
+    time, supply = waves['time'], figures['vdd']
     figures['c_line_cells'] = charged(time, waves['v(cells_bl)'], supply, CHARGE)
     figures['c_bit_line'] = charged(time, waves['v(column_bl)'], supply, CHARGE)
     # the match line is discharged from VDD across the upper half, where it trips

@@ -38,18 +38,32 @@ def test_line_that_never_charges_fails():
 
 
 # STACK, TRIP
-def test_stack_current_and_saturation_level():
-    volts = np.linspace(0, 1.8, 37)
-    current = 100e-6 * np.minimum(volts / 0.5, 1.0)
-    figures = extract.stack_figures({'v(stack_ml)': volts, 'i(vstack)': -current, 'v(vdd)': np.full(37, 1.8)})
+def ramp_waves(current_of, read=50e-6):
+    time = np.linspace(0, 5e-9, 501)
+    volts = np.where(time < 0.2e-9, 1.8, 1.8 * (5e-9 - time) / 4.8e-9)
+    return {'time': time, 'v(stack_ml)': volts, 'i(vstack)': -current_of(volts),
+            'i(vread)': np.full(501, -read), 'v(vdd)': np.full(501, 1.8)}
+
+
+def test_stack_current_saturation_level_and_read_current():
+    figures = extract.stack_figures(ramp_waves(lambda v: 100e-6 * np.minimum(v / 0.5, 1.0)))
     assert figures['i_stack'] == pytest.approx(100e-6)
-    assert figures['v_stack_sat'] == pytest.approx(0.5, rel=1e-6)
+    assert figures['v_stack_sat'] == pytest.approx(0.5, rel=1e-3)
+    assert figures['i_cell'] == pytest.approx(50e-6)
 
 
-def test_stack_with_the_wrong_sign_fails():
-    volts = np.linspace(0, 1.8, 37)
+def test_stack_with_the_wrong_sign_or_a_dead_cell_fails():
     with pytest.raises(MeasureError):
-        extract.stack_figures({'v(stack_ml)': volts, 'i(vstack)': 1e-4 * volts, 'v(vdd)': np.full(37, 1.8)})
+        extract.stack_figures(ramp_waves(lambda v: -1e-4 * v))
+    with pytest.raises(MeasureError):
+        extract.stack_figures(ramp_waves(lambda v: 1e-4 * np.minimum(v / 0.5, 1.0), read=-1e-6))
+
+
+def test_stack_sweep_that_is_not_a_ramp_fails():
+    waves = ramp_waves(lambda v: 1e-4 * v)
+    waves['v(stack_ml)'] = np.full(501, 1.8)
+    with pytest.raises(MeasureError):
+        extract.stack_figures(waves)
 
 
 def test_trip_level_of_the_flag():
