@@ -7,7 +7,7 @@ module search_tb;
   localparam real TCLK  = 10.0;
   localparam real TIN   = 0.3;     // input change after the rising edge
 
-  logic        clk = 1'b1;
+  logic        clk = 1'b0;
   logic        op_rd = 0, op_wr = 0, op_sr = 0, op_cp = 0;
   logic [3:0]  a = '0;
   logic [15:0] xsel = '0;
@@ -20,9 +20,11 @@ module search_tb;
   ) macro (.*);
 
   // CLOCK
-  // High at the start, so that the first cycle opens with its inputs.
+  // High from the start, as in the macro benches. It rises 1 ps in, so that
+  // the first cycle opens with a rising edge.
   initial begin
-    #(T0 + TCLK / 2);
+    #0.001 clk = 1'b1;
+    #(T0 + TCLK / 2 - 0.001);
     forever begin
       clk = 1'b0;
       #(TCLK / 2);

@@ -66,3 +66,19 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Match-line drains.** A met1 joint between the two XOR drains of a cell added about 2.2 fF of wire, more than the diffusion it saved, so the drains are joined on li. That gives about 0.7 fF less a match line than one shared diffusion.
 - **Search after extraction.** The one-bit-miss search from the line drivers to MATCH takes 0.42 ns on the schematic core, which has no wire load, and 0.61 ns on the extraction (core bench, tt). In the macro the search time is 1.02 ns at tt and 1.60 ns at ss_cold, against 0.85 and 1.33 ns with the schematic core (search bench, 2026-12-23). One extracted search run at ss_cold took 321 s of CPU and 2.4 GB, which was checked before the core's layout key was committed.
 - **Energy after extraction.** The search bench gives 5.74 pJ a search at tt on the extracted core, 4.4% under the limit, and 4.92 pJ with four columns masked. The energy bench splits it as carm_core 2.70 pJ, carm_prewr 1.78 pJ, carm_timing 1.17 pJ and the rest 0.09 pJ (energy bench, extracted core, tt, 2026-12-23). Against the schematic core, extraction added 0.65 pJ in the match lines, 0.42 pJ in the bit lines and 0.20 pJ in PCHML_B and FLAGEN, which run through the core.
+
+## Model
+
+- **Structure.** carm_macro_model (model/carm_macro_model.sv) keeps the pins of carm_macro. A search's match line is a real voltage precharged to VDD and integrated in 5 ps steps, dV/dt = -n·i(V)/C, with i(V) the stack current in saturation and falling linearly below v_stack_sat. It starts t_search_enable + t_search_line + t_stack_on after CLK falls, and MATCH falls t_flag after the line passes v_trip. A read's split grows at i_cell over c_bit_line from the word line and is latched at D1, and a split short of the 100 mV that the sense_latch row holds reads as unknown. The delayed write copies the sensed word into X at D2.
+- **Block runs.** The model bench (benches/model.py, model/extract.py) runs two decks through the corner's header and netlist. The first charges a bit line, a match line and a word line from 20 uA with everything on them idle (C = I dt / dV over the middle of the swing), and sweeps the stack current against the match-line level, the open flag against the match-line level, and one cell's read current. The cells are the carm_cell schematic, with the extracted core's wire on each line read from the extraction (16.5 fF on BL7, 9.8 fF on row 15's match line, 12.6 fF on WL0). The second runs carm_timing, carm_replica, the decoder of word 0, the eight column drivers on lumped lines, one read cell with its sense stage and word 15 as a real row with its match sense, through a read, a search and a compact.
+- **Stack onset.** A first version started the stack current at the search line's 50% point and precharged to VDD. The path run shows the line kicked above VDD by the rising search lines and the stack still turning on, so t_stack_on is taken from it as the trip time less the line's 50% time less the model's own discharge from VDD. It is 0.047 ns at tt and 0.14 ns at ss_cold (model bench).
+- **Precharge missed.** The first model precharged its match lines at the rising edge when OP_SR was high. The controller and the benches change OP_SR after the edge, through the macro's open input latch, so the first search of the model bench left every line at 0 V and every flag low. The model now looks at OP_SR when the flags open, t_flag_open after the edge.
+- **Icarus and $countones.** The first model counted every line's mismatches as about four, whatever the key. Icarus 13 sized the expression inside `$countones((word ^ key) & ~mask)` to the int of the function's return, so the inverted mask set 24 more bits. The difference is now formed in a byte first, and the model bench checks that a full match never falls.
+- **Agreement.** The model's search time against the short macro search of the same bench (one cycle, the key 0x5A with word 15 missing bit 7), extracted core: 1.016 against 1.023 ns at tt, 0.758 against 0.763 at ff_hot and 1.318 against 1.329 at sf_cold, each under 1% (model bench at each corner, commit c2a466c). With an earlier case of two searches the figure was 0.79% at ss_cold and 1.6% at fs_hot. The whole CI run gives all five corners.
+- **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 2 to 3 minutes of CPU, most of it the 21.5 ns macro run.
+
+## Planted faults
+
+- **Model fault.** A slip in carm_cell must move the model and not the macro, because the macro simulates the drawn core. M8 and M10 (the line-gated stack devices) at L 0.3 um lowered i_stack from 118 to 97 uA and moved the model only from 1.016 to 1.095 ns at tt, 7.1% against the transistors, which the agreement row does not catch. The mlsense flag pull-up pair at 0.42 um gave 14.8% at tt and 16.0% at ss_cold, too close to the limit. The fault kept is all four stack devices at L 0.5 um (tests/faults/stack_length.patch): i_stack falls from 118.1 to 55.0 uA at tt and from 159.3 to 67.8 uA at ff_hot, and the model's search time rises from 1.016 to 1.368 ns at tt and from 0.758 to 1.044 ns at ff_hot, while the transistor search stays at 1.023 and 0.763 ns, an error of 33.8% and 36.9% (model bench on a patched copy, 2026-12-23).
+- **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) fail sense_latch at sf_cold. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure. The sense deck now prints q_delay_ns only where Q switched both ways and lists the two delay measures as allowed to fail, so the same patch gives 1 or 2 wrong bits in each of the 30 samples (sense bench at sf_cold on a patched copy). The same mirror at 2 um in one output device only, tried first, still latched every sample at ss, 85 C.
+- **Logic fault.** tests/faults/priority_high.patch runs the priority encoder from the top, so the highest matching address is reported first. The logic bench gives 4107 failures on a patched copy and 0 on the clean tree.
