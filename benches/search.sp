@@ -10,7 +10,7 @@ carm_macro search bench
 .include $ROOT/build/benches/search.ic
 .include $ROOT/build/benches/search.save
 
-.tran 25p {t0+15*tclk+0.5n}
+.tran 25p {t0+11*tclk+0.5n}
 .control
 set num_threads=1
 run

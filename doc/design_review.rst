@@ -12,6 +12,10 @@ A later review read the closure of the corners and the core layout against
 the requirements, with hand calculation and short one-cell and sense-stage
 runs. Its findings C1 to C6 are in the third table.
 
+The model, the controller's error response and the planted faults changed the
+plan once more. Their faults, M1 to M5, were each shown by a run while they were
+built, and are in the fourth table.
+
 First review
 ------------
 
@@ -78,9 +82,9 @@ First review
      - The energy budget left out about 1.7 pJ of periphery.
      - minor
      - Every term is budgeted at 4.5 pJ, with small predrivers.
-     - search bench prints the energy per search over eight alternating
-       searches (row ``search_energy``). The four-column-masked case is not
-       built and is listed.
+     - search bench prints the energy per search over four alternating
+       searches (row ``search_energy``) and over two with four columns masked
+       (row ``search_energy_masked``).
    * - R8
      - The whole sign-off ran past 30 minutes.
      - minor
@@ -206,3 +210,57 @@ Third review
      - README, section Run times: CPU minutes and wall time of the last whole
        CI run.
 
+
+Model, controller and faults
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A model that starts the stack current at the search line's 50% point
+       and precharges to VDD leaves out the line's kick from the rising
+       search lines and the stack's own turn-on.
+     - minor
+     - t_stack_on is taken from the path block run, as the trip time less the
+       line's 50% time less the model's own discharge from VDD.
+     - model bench at every corner (row ``agreement``).
+   * - M2
+     - The block runs use the carm_cell and carm_mlsense schematics while the
+       macro simulates the drawn core, so a schematic edit not carried into
+       the layout moves the model and not the macro.
+     - serious
+     - The agreement row compares the model with a macro search through the
+       same netlist at every corner, so such a slip shows as disagreement.
+     - row ``agreement`` and the fault ``tests/faults/stack_length.patch``
+       (34% at tt).
+   * - M3
+     - OP_SR reaches the macro after the rising edge, through its open input
+       latch, so a model that samples it at the edge never precharges the
+       first search.
+     - serious
+     - The model looks at OP_SR when the flag latches open.
+     - model bench (a full match that falls, or a miss that never falls, is
+       an error) and row ``model_traffic``.
+   * - M4
+     - An unknown command code was answered RSP_DONE, which told the host that
+       a command it never ran had been done.
+     - minor
+     - It is answered RSP_ERROR with its address, changes no word and not N,
+       and takes the place in the response order that RSP_DONE took.
+     - logic bench and reset test (rows ``logic_bench``, ``logic_reset``) and
+       the unknown codes of the traffic run (row ``model_traffic``).
+   * - M5
+     - A sense latch that never resolves voided its sense run, because the
+       delay figure rested on a Q edge that never came, so a broken sense
+       stage gave no value instead of errors.
+     - minor
+     - The delay measures may fail, and the delay is printed only where Q
+       switched both ways. Errors come from the latched levels.
+     - row ``sense_latch`` and the fault ``tests/faults/mirror_length.patch``.

@@ -15,7 +15,7 @@ carm_macro search energy by block
 .include $ROOT/build/benches/search.ic
 .include $ROOT/build/benches/energy.save
 
-.tran 25p {t0+12*tclk+0.5n}
+.tran 25p {t0+8*tclk+0.5n}
 .control
 set num_threads=1
 run

@@ -13,10 +13,6 @@ cycles = [
     ["search", 0xA5, 0x00],
     ["search", 0x5A, 0x00],
     ["search", 0xA5, 0x00],
-    ["search", 0x5A, 0x00],
-    ["search", 0xA5, 0x00],
-    ["search", 0x5A, 0x00],
-    ["search", 0xA5, 0x00],
     ["search", 0x5A, 0x0F],
     ["search", 0xA5, 0x0F],
     ["search", 0x5A, 0x0F],
@@ -28,5 +24,5 @@ history = [2, 4]
 # Energy per search over whole cycles, first and last cycle of each run. The
 # masked run starts one cycle after the mask changes, so its precharge does not
 # carry the misses of the unmasked searches.
-energy = [4, 11]
-energy_masked = [13, 14]
+energy = [4, 7]
+energy_masked = [9, 10]

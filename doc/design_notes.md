@@ -47,7 +47,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 ## Search energy
 
 - **Energy over the limit.** The first macro search bench gave 6.20 pJ a search at tt against 6 pJ. The line drivers had been sized for 0.15 ns into a 50 fF line, far inside the search budget, and their gates and junctions toggled on every search. Drivers of 3.5 um (PMOS) and 1.5 um (NMOS) with 1 um predriver stacks brought the search bench to 5.52 pJ, while the search time at tt moved from 0.88 ns to 0.91 ns (search bench at tt, before and after).
-- **Breakdown by block.** The energy bench (`make energy`) runs the eight alternating searches of the search bench on a copy of the macro levels with a 10 mOhm meter in the supply of each block. 0 V sources in the same places left the macro without an operating point. On the schematic core, whose wire loads had already been removed for the drawn core, it gave the figures below at tt (energy bench, 2026-12-23).
+- **Breakdown by block.** The energy bench (`make energy`) runs the alternating searches of the search bench (eight in the runs below, four since the case was cut) on a copy of the macro levels with a 10 mOhm meter in the supply of each block. 0 V sources in the same places left the macro without an operating point. On the schematic core, whose wire loads had already been removed for the drawn core, it gave the figures below at tt (energy bench, 2026-12-23).
 
   | block | before, pJ | after, pJ |
   |---|---|---|
@@ -75,7 +75,12 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Precharge missed.** The first model precharged its match lines at the rising edge when OP_SR was high. The controller and the benches change OP_SR after the edge, through the macro's open input latch, so the first search of the model bench left every line at 0 V and every flag low. The model now looks at OP_SR when the flags open, t_flag_open after the edge.
 - **Icarus and $countones.** The first model counted every line's mismatches as about four, whatever the key. Icarus 13 sized the expression inside `$countones((word ^ key) & ~mask)` to the int of the function's return, so the inverted mask set 24 more bits. The difference is now formed in a byte first, and the model bench checks that a full match never falls.
 - **Agreement.** The model's search time against the short macro search of the same bench (one cycle, the key 0x5A with word 15 missing bit 7), extracted core: 1.016 against 1.023 ns at tt, 0.758 against 0.763 at ff_hot and 1.318 against 1.329 at sf_cold, each under 1% (model bench at each corner, commit c2a466c). With an earlier case of two searches the figure was 0.79% at ss_cold and 1.6% at fs_hot. The whole CI run gives all five corners.
-- **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 2 to 3 minutes of CPU, most of it the 21.5 ns macro run.
+- **Cells that settled the wrong way.** The stack and read currents first came from DC sweeps with the cells held by .nodeset. In the whole CI run on 2c461a1 the sf_cold sweep settled both cells in the other state, so i_stack read 0.92 uA and i_cell 7.3 uA, t_stack_on came out at -21.6 ns, and the model bench stopped on a miss whose MATCH never fell. The currents now come from the transient, with the cells stored by .ic and the match line ramped from VDD to ground, which gives 120.5 uA at sf_cold (model bench at sf_cold, 2026-12-23).
+- **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 1.7 minutes of CPU at tt, of which the 11.5 ns macro search takes about a minute. The first case had a quiet cycle ahead of the search, which cost 40 s more a run, and was dropped since the first P precharges the match lines.
+
+## CI run time
+
+- **Over the CPU budget.** The whole CI run on 4ab08c1 passed (both configurations SIGNOFF PASS) but took 202.7 CPU minutes and 36 min 11 s of wall time on 8 cores with `-j 7`, against about 200. The model bench adds ten runs (five corners and the rerun of its fault) and the two circuit faults rerun their rows at every corner. Single runs also took 5 to 27% more CPU than in the run on a3c51d2, with seven macro runs sharing the 32 MB cache. The search case went from 15 to 11 cycles: the energy is now averaged over four alternating searches instead of eight, and the history pair and the masked pair are unchanged. That is closer to the review's cap of 9 search cycles.
 
 ## Planted faults
 
