@@ -37,7 +37,9 @@ The design carries the published 5 V CARM architecture ("A Study on the Design o
 | carm_replica | replica word line and bit line with their detectors |
 | carm_timing | op latches, phase gating of CLK, enables, D2 chain |
 
-Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core is drawn, and every macro bench simulates its capacitance-only extraction. The levels that are not drawn carry estimated wire loads (`spice/carm_macro_loads.sp`). The controller is `rtl/sukmatch_ctrl.sv`. `tb/carm_macro_beh.sv` is a cycle-level behavioural model of carm_macro with the same pins; the logic bench and the reset test run the controller around it, since the real-number model of the macro is not written yet.
+Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core is drawn, and every macro bench simulates its capacitance-only extraction. The levels that are not drawn carry estimated wire loads (`spice/carm_macro_loads.sp`).
+
+The controller is `rtl/sukmatch_ctrl.sv`, with its command and response codes in the package `rtl/sukmatch_pkg.sv`, which the RTL and every testbench import. A command code that it does not know is answered RSP_ERROR and changes nothing. `model/carm_macro_model.sv` is the real-number model of carm_macro, with the macro's pins and timing, and `tb/carm_macro_beh.sv` a cycle-level behavioural model with the same pins. The logic bench and the reset test run the controller around the behavioural model, because it has no analog parameters, so a failure there is always the controller's. The controller runs around the real-number model in the cocotb traffic of the model bench, at every corner with that corner's parameters. The datasheet is `doc/datasheet.md`.
 
 ## Operation
 
@@ -63,7 +65,7 @@ The controller launches each operation on the rising edge of CLK, and the macro 
 
 ## Results
 
-Figures come from the whole CI run (`.ci/run`, both configurations) on commit a3c51d2, 2026-12-23. The core is its extraction in every macro figure, and the rest of the macro is its schematic with estimated wire loads. The mismatch figures come from the cell and the sense stage on their schematics. The model does not exist yet.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on fee5b27. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage, including the agreement of the model (at most 1.8%, at fs_hot) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (24) and fs_hot (12) and gates nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -73,56 +75,37 @@ Figures come from the whole CI run (`.ci/run`, both configurations) on commit a3
 | sf_cold | fast NMOS, slow PMOS (the kit's "sf" files) | 1.62 V | -40 C |
 | fs_hot | slow NMOS, fast PMOS (the kit's "fs" files) | 1.62 V | 85 C |
 
-Rows of the specification:
-
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
-|---|---|---|---|---|---|---|---|
-| search_time (ns) | at most 3.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | met |
-| miss_level (VDD) | at most 0.3 | 2.8e-06 | 2.3e-06 | 1.0e-04 | 1.8e-06 | 6.5e-05 | met |
-| match_level (VDD) | at least 0.8 | 1.04 | 1.04 | 1.04 | 1.05 | 1.04 | met |
-| read_access (ns) | at most 4.0 | 1.22 | 1.82 | 0.935 | 1.54 | 1.51 | met |
-| compact_copy (bits) | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| read_snm (mV, mean minus 3 sigma of 30) | at least 120 | | 378 | | 299 | 374 | met |
-| search_energy (pJ) | at most 6.0 | 5.74 | | | | | met |
-| agreement (%) | at most 15 | | | | | | not built, pending |
-| function_tt (errors) | at most 0 | 0 | | | | | met |
-| function (errors) | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| logic_bench (failures) | at most 0 | 0 | | | | | met |
-| logic_reset (outputs) | at most 0 | 0 | | | | | met |
-| route_violations | at most 0 | 0 | | | | | met |
-| setup_slack (ns) | at least 0 | 0.951 | | | | | met |
-| hold_slack (ns) | at least 0 | 0.167 | | | | | met |
-| compact_200mhz (bits, stretch) | at most 0 | 0 | 38 | 0 | 24 | 12 | missed at ss_cold, sf_cold and fs_hot, gates nothing |
-| search_time_2ns (ns, stretch) | at most 2.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | met |
-
-The logic rows come from the controller's benches and the stock flow, which run at no transistor corner.
-
-Rows of the project:
-
-| row | what it holds | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
-|---|---|---|---|---|---|---|---|---|
-| handover (bits) | READ, WRITE and COMPACT each followed by SEARCH, then read-back | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| sense_latch (bits, worst of 30) | 100 mV split latched in both polarities | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| sense_latch_ss_hot (bits, worst of 30) | the same at ss, 1.62 V, 85 C | at most 0 | | 0 | | | | met |
-| write_margin (VDD, mean minus 3 sigma of 30) | bit-line write margin of one cell | at least 0.1 | | | | | 0.123 | met |
-| read_snm_sf_hot (mV, mean minus 3 sigma of 30) | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | met |
-| search_flags (flags) | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| search_energy_masked (pJ) | energy per search with four columns masked | at most 6.0 | 4.92 | | | | | met |
-| search_history (%) | search time after a write and a read against after a matched search | at most 10 | 0.20 | 0.20 | 0.19 | 0.24 | 0.11 | met |
-| read_values (bits) | wrong Q bits of the read bench | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| compact_d1_margin (ns) | latch strobe after the 100 mV split of the source word | at least 0 | 0.433 | 0.635 | 0.344 | 0.528 | 0.517 | met |
-
-sense_latch_ss_hot sits in the ss_cold column and read_snm_sf_hot in the sf_cold column, each run at 85 C.
-
-The core alone is signed off by `signoff/carm_core.toml`: zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and the row core_search_time, a one-bit miss in the farthest word and bit from the search enable at the line drivers to MATCH at 50% (at most 2.5 ns): 0.607 ns at tt, 0.970 ns at ss_cold and 0.441 ns at ff_hot on the extraction. Its bench also prints the extracted q/qb capacitance ratio of one cell (1.004) and the BL/BLB ratio (1.003).
+| row | limit | worst | where |
+|---|---|---|---|
+| search_time | at most 3.0 ns | 1.60 ns | ss_cold |
+| match_level | at least 0.8 VDD | 1.04 VDD | fs_hot |
+| read_access | at most 4.0 ns | 1.82 ns | ss_cold |
+| read_snm, mean minus 3 sigma | at least 120 mV | 299 mV | sf_cold |
+| search_energy | at most 6.0 pJ | 5.72 pJ | tt |
+| agreement | at most 15% | 1.79% | fs_hot |
 
 The match line of a full match ends above the supply. The core bench at tt shows why: the line sits at 0.999 VDD at the end of precharge, rises to 1.028 VDD as PCHML_B turns the precharge device off and couples through its gate-drain overlap, and stands at 1.072 VDD at the sense instant after the eight search lines that cross it on met2 have risen during evaluation.
 
 The crossings of the ranges (slow and hot, fast and hot at low supply, fast and cold at high supply, and the two wire crossings) are run outside CI by `make crossings`, which writes `doc/crossings.md`. Every block bench and every mismatch row holds there. Failures met on the way are in `doc/design_notes.md`, and the design review with its tests is in `doc/design_review.rst`.
 
+## Model
+
+The model bench (`benches/model.py`, command bench `model`) runs at every corner. It takes the model's parameters from two block runs through the corner's netlist (`model/extract.py`): line capacitances from a known charging current with the extracted core's wire on each line, the XOR stack and cell read currents, the open flag's trip level, and the delays of carm_timing, the column drivers, the match sense and the sense stage. It then runs the model in Icarus and a one-cycle transistor search of the macro through the same netlist, and prints the model's search time, the transistors' and their difference (row agreement, at most 15%). Last, it runs 5,000 random commands of match and compact traffic on sukmatch_ctrl around the model with those parameters (`tb/traffic.py`, cocotb 2.1.0 from PyPI on Icarus Verilog 13.0), each response checked against the Python reference of the CARM in `tb/carm_reference.py` (project row model_traffic). `make traffic-long` runs 25,000 commands for each of four seeds at the model's default parameters.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy, and each turns a passing item into a failing one.
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/ml_gap.patch | the ML segment of the drawn cell stops 0.15 um short | lvs of signoff/carm_core.toml |
+| tests/faults/stack_length.patch | the four XOR stack devices of the carm_cell schematic at L 0.5 um, the drawn core unchanged | row agreement: the model's block runs see the schematic, the macro the drawn core |
+| tests/faults/mirror_length.patch | the mirror PMOS of carm_sense back at L 0.3 um | row sense_latch at sf_cold |
+| tests/faults/priority_high.patch | the controller reports the highest matching address first | row logic_bench |
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and `signoff/carm_core.toml` (the drawn core, kind analog). Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. The core ends SIGNOFF PASS. The macro ends SIGNOFF OPEN, because the agreement row and the parts listed in `signoff/pending` are not built, and CI prints that list before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
+The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and `signoff/carm_core.toml` (the drawn core, kind analog). Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
 
 ## Running
 
@@ -133,20 +116,23 @@ python3 -m pip install -r requirements.txt && make all && signoff sim signoff/su
 make test
 ```
 
-`make all` builds the netlists, the core's layout, the bench stimuli and the controller. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. The stored words and operation sequences of the macro benches are in `tests/cases/`.
+`make all` builds the netlists, the core's layout, the bench stimuli and the controller. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. `make traffic` and `make traffic-long` run the cocotb traffic on the model at its default parameters, `make noise` the noise estimate of the sense preamplifier, and `make figures` the runs and plots of the datasheet (matplotlib must be installed, `python3 -m pip install matplotlib`). The stored words and operation sequences of the macro benches are in `tests/cases/`.
 
-CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python packages of `requirements.txt` and checks for xschem, ngspice, iverilog, vvp, verilator, yosys, openroad, magic, netgen, klayout and signoff, with $PDK_ROOT holding sky130A. A macro run holds about 2.5 GB of memory, so `.ci/run` runs `signoff run -j N` with N the free memory divided by 3 GB, at most the number of cores. A machine needs about 3 GB free for each parallel run and 3 GB at the least, which runs the benches one at a time.
+CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python packages of `requirements.txt` (numpy, pytest and cocotb 2.1.0) and checks for xschem, ngspice, iverilog, vvp, verilator, yosys, openroad, magic, netgen, klayout and signoff, with $PDK_ROOT holding sky130A. A macro run holds about 2.5 GB of memory, so `.ci/run` runs `signoff run -j N` with N the free memory divided by 3 GB, at most the number of cores. A machine needs about 3 GB free for each parallel run and 3 GB at the least, which runs the benches one at a time.
 
 ## Run times
 
-The last whole CI run (commit a3c51d2) took 156 CPU minutes and 24 min 11 s of wall time on 8 cores with `-j 7`. CPU time of one run of each macro bench at its slowest corner, from that run:
+The last whole CI run (commit fee5b27) took 215 CPU minutes and 37 min 19 s of wall time on 8 cores with `-j 7`. CPU time of one run of each macro bench at its slowest corner, from that run:
 
-| bench | content | slowest corner | CPU | time-out |
+| bench | content | slowest corner | time of one run | time-out |
 |---|---|---|---|---|
-| search | 15 cycles: write, read, searches with and without the MSB masked, eight alternating searches, three with four columns masked | ss_cold | 317 s | 30 min |
-| read | 4 cycles | sf_cold | 158 s | 20 min |
-| compact | two runs of 8 cycles, at 100 MHz and at 200 MHz | sf_cold | 249 s | 30 min |
-| handover | 10 cycles | sf_cold | 269 s | 30 min |
-| system | 36 cycles with the controller in co-simulation | sf_cold | 758 s | 60 min |
+| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | fs_hot | 300 s | 30 min |
+| read | 4 cycles | sf_cold | 194 s | 20 min |
+| compact | two runs of 8 cycles, at 100 MHz and at 200 MHz | sf_cold | 288 s | 30 min |
+| handover | 10 cycles | sf_cold | 336 s | 30 min |
+| system | 36 cycles with the controller in co-simulation | ff_hot | 990 s | 60 min |
+| model | two block runs, the model in Icarus, a one-cycle macro search and 5,000 commands of traffic | ff_hot | 128 s | 15 min |
 
-The mismatch benches (sense, snm, write) take about a second a sample, and the core bench about 40 s a corner.
+Each run is one thread, so its time is about its CPU time. The whole run is over the budget of about 200 CPU minutes that CI aims at. The run before it, on 4ab08c1 with a 15-cycle search case, took 202.7 CPU minutes, and single runs take 5 to 30% more CPU than when fewer run at once, so the figure moves with what shares the cache. On a 2-core machine the whole run would take about 108 minutes of wall time at this CPU, against CI's limit of 120.
+
+The mismatch benches (sense, snm, write) take about two seconds a sample, and the core bench about 40 s a corner. The three faults of `signoff/sukmatch.toml` rerun the model bench, the sense bench and the logic bench at every corner.

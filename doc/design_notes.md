@@ -74,16 +74,17 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Stack onset.** A first version started the stack current at the search line's 50% point and precharged to VDD. The path run shows the line kicked above VDD by the rising search lines and the stack still turning on, so t_stack_on is taken from it as the trip time less the line's 50% time less the model's own discharge from VDD. It is 0.047 ns at tt and 0.14 ns at ss_cold (model bench).
 - **Precharge missed.** The first model precharged its match lines at the rising edge when OP_SR was high. The controller and the benches change OP_SR after the edge, through the macro's open input latch, so the first search of the model bench left every line at 0 V and every flag low. The model now looks at OP_SR when the flags open, t_flag_open after the edge.
 - **Icarus and $countones.** The first model counted every line's mismatches as about four, whatever the key. Icarus 13 sized the expression inside `$countones((word ^ key) & ~mask)` to the int of the function's return, so the inverted mask set 24 more bits. The difference is now formed in a byte first, and the model bench checks that a full match never falls.
-- **Agreement.** The model's search time against the short macro search of the same bench (one cycle, the key 0x5A with word 15 missing bit 7), extracted core: 1.016 against 1.023 ns at tt, 0.758 against 0.763 at ff_hot and 1.318 against 1.329 at sf_cold, each under 1% (model bench at each corner, commit c2a466c). With an earlier case of two searches the figure was 0.79% at ss_cold and 1.6% at fs_hot. The whole CI run gives all five corners.
+- **Agreement.** The model's search time against the short macro search of the same bench (one cycle, the key 0x5A with word 15 missing bit 7), extracted core: 1.016 against 1.023 ns at tt, 0.758 against 0.763 at ff_hot and 1.318 against 1.329 at sf_cold, each under 1% (model bench at each corner on the working tree that became c2a466c, with a quiet cycle ahead of the search). With an earlier case of two searches the figure was 0.79% at ss_cold and 1.6% at fs_hot. The whole CI run on fee5b27 gives 0.82, 0.82, 0.70, 0.85 and 1.79% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - **Cells that settled the wrong way.** The stack and read currents first came from DC sweeps with the cells held by .nodeset. In the whole CI run on 2c461a1 the sf_cold sweep settled both cells in the other state, so i_stack read 0.92 uA and i_cell 7.3 uA, t_stack_on came out at -21.6 ns, and the model bench stopped on a miss whose MATCH never fell. The currents now come from the transient, with the cells stored by .ic and the match line ramped from VDD to ground, which gives 120.5 uA at sf_cold (model bench at sf_cold, 2026-12-23).
 - **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 1.7 minutes of CPU at tt, of which the 11.5 ns macro search takes about a minute. The first case had a quiet cycle ahead of the search, which cost 40 s more a run, and was dropped since the first P precharges the match lines.
+- **Long traffic.** `make traffic-long` ran 25,000 commands for each of the seeds 1 to 4 on the controller around the model at its default parameters, on fee5b27: 0 wrong or missing responses in 100,000 commands, with 261 to 291 pushes into a full memory and 487 to 515 fills a seed, in 168 s of CPU. There were no misses to list.
 
 ## CI run time
 
-- **Over the CPU budget.** The whole CI run on 4ab08c1 passed (both configurations SIGNOFF PASS) but took 202.7 CPU minutes and 36 min 11 s of wall time on 8 cores with `-j 7`, against about 200. The model bench adds ten runs (five corners and the rerun of its fault) and the two circuit faults rerun their rows at every corner. Single runs also took 5 to 27% more CPU than in the run on a3c51d2, with seven macro runs sharing the 32 MB cache. The search case went from 15 to 11 cycles: the energy is now averaged over four alternating searches instead of eight, and the history pair and the masked pair are unchanged. That is closer to the review's cap of 9 search cycles.
+- **Over the CPU budget.** The whole CI run on 4ab08c1 passed (both configurations SIGNOFF PASS) but took 202.7 CPU minutes and 36 min 11 s of wall time on 8 cores with `-j 7`, against about 200. The model bench adds ten runs (five corners and the rerun of its fault) and the two circuit faults rerun their rows at every corner. Single runs also took 5 to 27% more CPU than in the run on a3c51d2, with seven macro runs sharing the 32 MB cache. The search case went from 15 to 11 cycles: the energy is now averaged over four alternating searches instead of eight, and the history pair and the masked pair are unchanged. That is closer to the review's cap of 9 search cycles. The next whole run, on fee5b27, passed again but took 215 CPU minutes and 37 min 19 s, with the system bench at 990 s at ff_hot against 794 s in the run before, so the cut did not bring the run under the budget. It stays over, and the README says so.
 
 ## Planted faults
 
 - **Model fault.** A slip in carm_cell must move the model and not the macro, because the macro simulates the drawn core. M8 and M10 (the line-gated stack devices) at L 0.3 um lowered i_stack from 118 to 97 uA and moved the model only from 1.016 to 1.095 ns at tt, 7.1% against the transistors, which the agreement row does not catch. The mlsense flag pull-up pair at 0.42 um gave 14.8% at tt and 16.0% at ss_cold, too close to the limit. The fault kept is all four stack devices at L 0.5 um (tests/faults/stack_length.patch): i_stack falls from 118.1 to 55.0 uA at tt and from 159.3 to 67.8 uA at ff_hot, and the model's search time rises from 1.016 to 1.368 ns at tt and from 0.758 to 1.044 ns at ff_hot, while the transistor search stays at 1.023 and 0.763 ns, an error of 33.8% and 36.9% (model bench on a patched copy, 2026-12-23).
-- **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) fail sense_latch at sf_cold. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure. The sense deck now prints q_delay_ns only where Q switched both ways and lists the two delay measures as allowed to fail, so the same patch gives 1 or 2 wrong bits in each of the 30 samples (sense bench at sf_cold on a patched copy). The same mirror at 2 um in one output device only, tried first, still latched every sample at ss, 85 C.
+- **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) fail sense_latch at sf_cold. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure. The sense deck now prints q_delay_ns only where Q switched both ways and lists the two delay measures as allowed to fail, so the same patch gives 1 or 2 wrong bits in each of the 30 samples (sense bench at sf_cold on a patched copy). One mirror output device (M32) at W 2 um instead of 4, tried first, still latched every sample at ss, 1.62 V and 85 C.
 - **Logic fault.** tests/faults/priority_high.patch runs the priority encoder from the top, so the highest matching address is reported first. The logic bench gives 4107 failures on a patched copy and 0 on the clean tree.

@@ -1,0 +1,267 @@
+# sukmatch datasheet
+
+sukmatch is a 16-word by 8-bit content-addressable and reentrant memory (CARM) hard macro on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8), with its controller sukmatch_ctrl on sky130_fd_sc_hd. It is the token-matching unit of a dataflow accelerator. A token's key is searched against every valid word in one cycle, every match is reported in priority order, a matched word is removed by the delayed write, which copies the top word N-1 into it within the same cycle, and a token that finds no partner is pushed at N.
+
+These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit fee5b27 (2026-12-23), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
+
+## Block diagram
+
+```
+                 CLK  OP_RD OP_WR OP_SR OP_CP
+                  |        |
+          +-------v--------v------+      +--------------+
+          | carm_timing           |<---->| carm_replica |  replica word line (P start)
+          | op latches, phases,   |      | replica bit  |  replica bit line (D1)
+          | D2 chain              |      +--------------+
+          +--+--------+--------+--+
+             |        |        | WLEN DW            PCHML_B FLAGEN
+ A[3:0] -> carm_predec -> carm_wldrv x16 --WL--> +----------------------+
+ XSEL[15:0] ------------------^                  | carm_core (drawn)    |
+                                                 | 16 x 8 carm_cell     |==> MATCH[15:0]
+ D[7:0] M[7:0] -> carm_prewr x8 <==BL BLB==>     | 16 carm_mlsense      |
+                  carm_sense x8 -------> Q[7:0]  +----------------------+
+                  (write-back to carm_prewr for the delayed write)
+                         ^ Q, MATCH        | OP, A, XSEL, D, M
+                         +-- sukmatch_ctrl (sky130_fd_sc_hd) --+
+                                 ^ cmd_*        | rsp_*, count
+```
+
+The cell is a 6T latch with a 4T XOR pull-down onto a precharged, wired-AND match line. Bit lines double as search lines. The sense stage is a pair of current-mirror preamplifiers with a strobed latch and a hold latch. The drawn core (doc/carm_core.png) is 50.9 by 50.1 um, with cells of 5.2 by 3.0 um.
+
+![drawn core](carm_core.png)
+
+## Pins of carm_macro
+
+Pin loads are the block inputs that each pin drives, with its input latch open, from AC at 10 MHz with the pin held low and high (pin_loads block run, tt). The wire from the pin to its block is not included. Every macro bench drives each input through 1 kOhm with 100 ps edges and loads every output with 10 fF.
+
+| pin | dir | function | load, fF (low / high) |
+|---|---|---|---|
+| CLK | in | 100 MHz clock, 50% duty, through 500 Ohm in the benches | 3.36 / 3.07 |
+| OP_RD, OP_WR, OP_SR, OP_CP | in | one-hot operation | 0.92 / 0.89 |
+| A[3:0] | in | word address (READ, WRITE, the source N-1 of COMPACT) | 5.50 / 5.79 |
+| XSEL[15:0] | in | one-hot target X of COMPACT | 5.85 / 5.71 |
+| D[7:0] | in | write data or search key | 8.32 / 7.72 |
+| M[7:0] | in | search mask, 1 masks a bit | 4.79 / 4.54 |
+| Q[7:0] | out | read data, held through the next P | drives 10 fF |
+| MATCH[15:0] | out | match flags, held through the next P of a non-search | drives 10 fF |
+| VDD, VSS | | 1.62 to 1.98 V | |
+
+## Operation
+
+The cycle is 10 ns. P (precharge) is the high phase and E (evaluate) the low phase. The controller changes the inputs just after the rising edge, the macro's input latches stay open through P, and they close at the falling edge, where E starts. MATCH and Q are captured on the next rising edge.
+
+| op | P | E |
+|---|---|---|
+| READ | bit lines precharged | WL(A) rises, preamplifiers on, latch strobed at D1 from the replica bit line |
+| WRITE | bit lines precharged | the drivers drive D, WL(A) rises |
+| SEARCH | lines grounded, match lines precharged, flag latches opened | key released onto the lines, masked columns stay grounded, missing words pull MATCH low |
+| COMPACT | bit lines precharged | WL(N-1) rises, the latched value drives the lines full swing, DW raises WL(X) at D2 |
+
+Timing against CLK at tt and at the slowest corner. The block delays come from the block runs of the model bench, and the search time and read access from the search and read benches, all in the whole CI run.
+
+```
+           P (high)                    E (low)                         next P
+CLK   ____/''''''''''''''''''''''''''''\_______________________________/''''''
+                                        |
+SEARCH  OP_SR,D,M ==X== (after the rise, latched at the fall)
+        MATCH ______/''''' t_flag_open ''''''''''''''\__ miss: search time
+        SL    ________________________________/''''''' t_search_enable + t_search_line
+READ    WL(A) _________________________________/''''''''''''''''''\____
+        STROBE ___________________________________________/'''\_______ D1
+        Q     ==============================================X========== D1 + t_sense
+WRITE   WL(A) _________________________________/''''''''''''''''''\____
+COMPACT WL(N-1) ______________________________/''''''''''''''''''''''\__
+        STROBE ___________________________________________/'''\______ D1
+        WL(X) ______________________________________________/'''''''''\_ D2 to after the next rise
+```
+
+| interval, after CLK fall unless named | tt, ns | slowest, ns (corner) |
+|---|---|---|
+| CLK rise to MATCH high in a search's P (t_flag_open) | 2.22 | 3.36 (ss_cold) |
+| SEN at the line drivers (t_search_enable) | 0.304 | 0.456 (ss_cold) |
+| search line at 50% after SEN (t_search_line) | 0.298 | 0.461 (ss_cold) |
+| MATCH of a one-bit miss at 50% (search time) | 1.02 | 1.60 (ss_cold) |
+| WL(A) at 50% (t_word_line) | 0.397 | 0.589 (ss_cold) |
+| STROBE, D1 (t_strobe) | 0.821 | 1.23 (ss_cold) |
+| Q at 50% (read access) | 1.22 | 1.82 (ss_cold) |
+| DW, D2 (t_delayed_write) | 1.45 | 2.20 (ss_cold) |
+
+WL(X) of a compact closes after the next rising edge (0.56 ns after it at tt, compact bench). P starts only when the replica word line is low, so the lines are not grounded under an open word line.
+
+### Setup and hold
+
+The inputs are taken by latches that are open in P and close at the falling edge. Every macro bench switches its inputs 0.3 ns after the rise with 100 ps edges, and the handover bench switches them 0.05 ns after the rise at every corner, which the row handover holds. The system bench drives the macro through bridges with the controller's clock-to-output at the corner (0.17 ns at ff to 0.61 ns at ss cold, dfxtp_1), and the row function holds at every corner. Inputs that change from 0.05 to about 0.7 ns after the rise have therefore been run. A minimum setup before the falling edge and a minimum hold after it were not characterised.
+
+### Output valid times
+
+MATCH is valid by the search time after the falling edge, at most 1.60 ns (ss_cold), and Q by the read access, at most 1.82 ns. Both hold until the next rising edge, the sense instant, 5 ns after the fall, and Q holds through the next P.
+
+## Supply, temperature and simulation resources
+
+| item | value |
+|---|---|
+| supply | 1.62 to 1.98 V, one rail for core and periphery |
+| temperature | -40 to 85 C |
+| clock | 100 MHz from the bench |
+| corners | tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C), fs_hot (1.62 V, 85 C) |
+| memory of one macro simulation | about 2.5 GB |
+| CPU of the slowest macro run | 990 s for the system bench at ff_hot |
+| whole CI run | 215 CPU minutes and 37 min 19 s of wall time on 8 cores |
+
+Nothing is trimmed, so every margin below is untrimmed.
+
+## Controller interface
+
+sukmatch_ctrl takes one command at a time on a valid-ready handshake and answers in order on rsp_*. The codes are defined once in rtl/sukmatch_pkg.sv.
+
+| port | dir | width | function |
+|---|---|---|---|
+| clk, rst_n | in | 1 | clock (the macro's CLK), synchronous reset, active low |
+| cmd_valid, cmd_ready | in, out | 1 | handshake; a command is taken on a rising edge with both high |
+| cmd_op | in | 3 | command code |
+| cmd_addr | in | 4 | word address |
+| cmd_data, cmd_mask | in | 8 | data or key, and the mask (1 masks a bit) |
+| rsp_valid | out | 1 | a response this cycle |
+| rsp_kind | out | 3 | response code |
+| rsp_addr, rsp_data | out | 4, 8 | address and data of the response |
+| rsp_last | out | 1 | last response of its command |
+| count | out | 5 | N, the number of valid words (0 to 16) |
+
+| command | code | action | responses |
+|---|---|---|---|
+| WRITE | 0 | store cmd_data at cmd_addr, N = max(N, cmd_addr + 1) | DONE |
+| READ | 1 | read cmd_addr | DATA with the word |
+| SEARCH | 2 | search cmd_data under cmd_mask among words 0 to N-1 | one MATCH a matching address, lowest first, rsp_last on the last, or one MISS |
+| TOKEN | 3 | search, then compact the lowest match X (N-1 copied into X unless X is N-1, N decremented), or push the key at N if no word matches, or nothing if N is 16 | COMPACTED with X, PUSHED with N, or FULL |
+| CLEAR | 4 | N = 0 | DONE |
+| any other | 5 to 7 | nothing; no word and not N changes | ERROR with cmd_addr |
+
+| response | code |
+|---|---|
+| DATA | 0 |
+| MATCH | 1 |
+| MISS | 2 |
+| PUSHED | 3 |
+| COMPACTED | 4 |
+| FULL | 5 |
+| DONE | 6 |
+| ERROR | 7 |
+
+Responses come in command order. A command's first response comes two rising edges after it is taken. cmd_ready stays low from a SEARCH or TOKEN until its last response, so no write or compact can come between a search and its answers. A push stores the whole of cmd_data, masked bits included. Words at N and above keep their old contents and are never reported.
+
+## Electrical characteristics
+
+Figures are from the whole CI run on fee5b27. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | bench |
+|---|---|---|---|---|---|---|---|---|
+| search_time, ns | at most 3.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
+| miss_level, VDD | at most 0.3 | 2.8e-06 | 2.3e-06 | 1.0e-04 | 1.8e-06 | 6.5e-05 | extracted | search |
+| match_level, VDD | at least 0.8 | 1.04 | 1.04 | 1.04 | 1.05 | 1.04 | extracted | search |
+| read_access, ns | at most 4.0 | 1.22 | 1.82 | 0.935 | 1.54 | 1.51 | extracted | read |
+| compact_copy, bits | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | compact |
+| read_snm, mV, mean minus 3 sigma | at least 120 | | 378 | | 299 | 374 | schematic cell | snm |
+| search_energy, pJ | at most 6.0 | 5.72 | | | | | extracted | search |
+| agreement, % | at most 15 | 0.82 | 0.82 | 0.70 | 0.85 | 1.79 | model against extracted | model |
+| function_tt, errors | at most 0 | 0 | | | | | extracted, controller in co-simulation | system |
+| function, errors | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted, controller in co-simulation | system |
+| logic_bench, failures | at most 0 | 0 | | | | | logic, behavioural macro | logic |
+| logic_reset, unknown outputs | at most 0 | 0 | | | | | logic | logic |
+| route_violations | at most 0 | 0 | | | | | stock flow | flow |
+| setup_slack, ns | at least 0 | 0.915 | | | | | stock flow, worst of slow and fast | flow |
+| hold_slack, ns | at least 0 | 0.157 | | | | | stock flow, worst of slow and fast | flow |
+| compact_200mhz, bits (stretch) | at most 0 | 0 | 38 | 0 | 24 | 12 | extracted | compact |
+| search_time_2ns, ns (stretch) | at most 2.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
+
+The model's search time against the transistors' at each corner (model bench): 1.015 against 1.023 ns at tt, 1.589 against 1.602 at ss_cold, 0.758 against 0.763 at ff_hot, 1.318 against 1.329 at sf_cold and 1.253 against 1.276 at fs_hot. The logic and flow rows run at no transistor corner and are entered under tt. The stretch row compact_200mhz is missed at three corners and gates nothing.
+
+Rows of the project:
+
+| row | what it holds | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
+|---|---|---|---|---|---|---|---|---|
+| handover, bits | READ, WRITE and COMPACT each followed by SEARCH, then read-back, inputs 0.05 ns after CLK rise | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| sense_latch, bits, worst of 30 | 100 mV split latched in both polarities | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic sense stage |
+| sense_latch_ss_hot, bits, worst of 30 | the same at ss, 1.62 V, 85 C | at most 0 | | 0 | | | | schematic sense stage |
+| write_margin, VDD, mean minus 3 sigma | bit-line write margin of one cell | at least 0.1 | | | | | 0.123 | schematic cell |
+| read_snm_sf_hot, mV, mean minus 3 sigma | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | schematic cell |
+| search_flags, flags | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| search_energy_masked, pJ | energy per search with four columns masked | at most 6.0 | 4.92 | | | | | extracted |
+| search_history, % | search after a write and a read against after a matched search | at most 10 | 0.20 | 0.20 | 0.19 | 0.24 | 0.11 | extracted |
+| read_values, bits | wrong Q bits of the read bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.433 | 0.635 | 0.344 | 0.528 | 0.517 | extracted |
+| model_traffic, responses | wrong or missing responses in 5,000 random commands on the controller around the model | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
+
+sense_latch_ss_hot is entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
+
+The crossings of the ranges (slow and hot, fast and hot at low supply, fast and cold at high supply, and wire capacitance at 0.85 and 1.15 of its estimate) are in doc/crossings.md, from `make crossings` on eb01cf8. Every block bench and mismatch row holds there.
+
+## Curves
+
+The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run.
+
+A one-bit miss against a full match in one search at tt (search bench, extracted core): the missing word's match line passes its trip and MATCH falls 1.02 ns after CLK, while the full match stays above VDD.
+
+![search](search.png)
+
+A read at tt (read bench): the word line, one bit-line pair, STROBE at D1 and Q, which reaches 50% 1.19 ns after CLK for this bit.
+
+![read](read.png)
+
+A delayed write at tt (compact bench): WL(15) reads N-1 (0xAA), the sensed value drives BL0 low full swing, and WL(14) rises at D2 and copies it into word 14 (0x55) with word 15 intact.
+
+![delayed write](delayed_write.png)
+
+The read butterfly of the nominal cell at sf_cold, the lowest of the 1.62 V corners at 360 mV with no mismatch (snm bench).
+
+![butterfly](butterfly.png)
+
+The sense stage over 30 mismatch samples at sf_cold with the 100 mV line split (sense bench): every sample latches right, and the least preamplifier split at the strobe is 175 mV.
+
+![sense split](sense_split.png)
+
+Search time at the five corners (whole CI run) and at the crossings (doc/crossings.md).
+
+![search time](search_time.png)
+
+Search energy by block at tt (energy bench on fee5b27, extracted core), 5.72 pJ in all.
+
+![energy](energy.png)
+
+## Noise of the sense preamplifier
+
+This is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure comes from .noise at the preamplifier's bias point in the sense phase (BL at its precharge level and BLB 100 mV below it, SAE high, STROBE low), integrated from 1 Hz to 833 MHz, half the inverse of the 0.6 ns from SAE to STROBE (sense_noise block run).
+
+| corner | input-referred noise, mV rms | 100 mV split over the noise |
+|---|---|---|
+| tt | 0.88 | 113 |
+| ss_cold | 0.98 | 102 |
+| ff_hot | 0.84 | 119 |
+| sf_cold | 1.03 | 97 |
+| fs_hot | 1.01 | 99 |
+
+The noise is two orders below the split, and far below the spread from mismatch that the sense_latch row covers. The sampled kT/C noise of a 35 fF line, about 0.34 mV, is not included.
+
+## Stability and start-up
+
+The macro has no feedback amplifier and no self-biased block. The preamplifiers are open-loop current mirrors switched by SAE, the latches regenerate by design and are reset every cycle, and every bias is a supply or a clock phase, so no stability or start-up row applies.
+
+## Changes from the published 5 V design
+
+The design carries the 5 V CARM of "A Study on the Design of Content Addressable and Reentrant Memory (CARM)" (Korea University, 1991, translated from Korean), sections II.1 (memory cell) and II.8 (reentrant operation), to 1.8 V.
+
+- The cycle shrinks from tens of nanoseconds to 10 ns, with precharge in the high phase and evaluation in the low phase, to run at the accelerator's 100 MHz clock. The search takes at most 1.60 ns of the 5 ns low phase.
+- The bit lines stay shared with the search lines, as in the published cell, to keep the cell at ten devices. This forces grounded lines during match precharge and a guarded hand-over between phases, where P waits for the replica word line to fall.
+- The delayed write is timed by a replica bit line, not a fixed delay, because a fixed chain does not follow the cell current across the skew corners (sf and fs).
+- The sequential address encoder and the ROM encoder move into the controller as a priority encoder over the valid matches. The macro then keeps one flag a word, and the controller resolves priority within its own cycle (setup slack 0.92 ns at the slow corner, stock flow).
+- The mask covers every bit rather than the MSB alone, so that any field of a token's key can be left out of a match. A masked column grounds both of its lines and draws no stack current.
+
+## What was not checked
+
+- A minimum setup and hold of the macro inputs against the falling edge, and the macro's behaviour with inputs that change during E.
+- Pin loads at corners other than tt, and the wire between a pin and its block.
+- The rest of the macro as drawn: only the core is laid out and extracted, the periphery carries estimated wire loads, and its layout, DRC and LVS do not exist.
+- Resistance of the core wiring (the extraction is capacitance only) and inductance.
+- Mismatch in the macro runs: mismatch is run on the cell (read and write margins) and the sense stage only, and the crossings are block benches.
+- Leakage and retention over time, power-up contents (the model starts from zeros), and supply noise or droop.
+- Transient noise of any kind; the preamplifier noise above is an estimate.
+- The stretch rows compact_200mhz (missed at ss_cold, sf_cold and fs_hot) and search_time_2ns gate nothing.
