@@ -151,6 +151,11 @@ def subcircuit(text, name):
     raise MeasureError(f'no subcircuit {name} in the netlist')
 
 
+def extracted(lines):
+    """True for the flat extraction of carm_core, False for its schematic with row instances."""
+    return not any(line.split()[:1] == ['xrow0'] for line in lines)
+
+
 def capacitance(lines):
     """Total capacitance on each node, to ground and to its neighbours, in F."""
     total = {}
@@ -216,7 +221,7 @@ def main():
     folder = Path(os.environ.get('SIGNOFF_DIR', '.'))
     try:
         text = Path(netlist).read_text()
-        flat = not any(line.split()[:1] == ['xrow0'] for line in subcircuit(text, 'carm_core'))
+        flat = extracted(subcircuit(text, 'carm_core'))
         stored, _, _ = load('search')
         if stored[MATCH_WORD] != KEY or bin(stored[MISS_WORD] ^ KEY).count('1') != 1:
             raise MeasureError('the search case no longer holds the match and the one-bit miss')

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Model bench: block runs, the real-number model in Icarus, and a short transistor search of the macro."""
-import json
 import os
 import subprocess
 import sys
@@ -10,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / 'benches'))
 sys.path.insert(0, str(ROOT / 'model'))
 from check import Run, search_figures  # noqa: E402
-from core import capacitance, subcircuit  # noqa: E402
-from extract import block_parameters  # noqa: E402
+from core import capacitance, extracted, subcircuit  # noqa: E402
+from extract import block_parameters, run  # noqa: E402
 from parameters import NAMES, ParameterError, write  # noqa: E402
 from measure import MeasureError, read_raw  # noqa: E402
 from scenarios import ScenarioError, cell_node, expected, load  # noqa: E402
@@ -62,7 +61,7 @@ quit
 def wire_loads(text):
     """Wire capacitance of the extracted core on the nets that the block runs lump, in fF."""
     lines = subcircuit(text, 'carm_core')
-    if not any(line.split()[:1] == ['xrow0'] for line in lines):
+    if extracted(lines):
         total = capacitance(lines)
         missing = [net for net in WIRES.values() if net not in total]
         if missing:
@@ -80,13 +79,9 @@ def macro_deck(header, netlist, words, cycles, name):
 
 
 def transistor_time(folder, header, netlist, words, cycles):
-    (folder / 'macro.sp').write_text(macro_deck(header, netlist, words, cycles, 'macro'))
-    done = subprocess.run(['ngspice', '-b', 'macro.sp'], cwd=folder, capture_output=True, text=True)
-    (folder / 'macro.log').write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f'ngspice exited with {done.returncode} on macro.sp, see macro.log')
-    run = Run(read_raw(folder / 'macro.raw'), cycles)
-    figures = search_figures(run, cycles, expected(words, cycles), {})
+    run(macro_deck(header, netlist, words, cycles, 'macro'), 'macro', folder)
+    macro = Run(read_raw(folder / 'macro.raw'), cycles)
+    figures = search_figures(macro, cycles, expected(words, cycles), {})
     if figures['errors'] or 'time_ns' not in figures:
         raise MeasureError(f'the transistor search went wrong: {figures}')
     return figures['time_ns']

@@ -43,7 +43,6 @@ module carm_macro_model #(
 
   logic [7:0] memory [16];
   real        v_match_line [16];             // V
-  real        split;                         // bit-line split at the strobe, V
 
   initial begin
     for (int w = 0; w < 16; w++) begin
@@ -104,7 +103,6 @@ module carm_macro_model #(
   task automatic search(input logic [7:0] key, input logic [7:0] mask);
     int   misses [16];
     bit   tripped [16];
-    real  elapsed;
     bit   falling;
 
     for (int w = 0; w < 16; w++) begin
@@ -117,10 +115,8 @@ module carm_macro_model #(
 
     // Integrate dV/dt = -n i(V) / C until every missing line has tripped
     // or the clock has risen.
-    elapsed = 0.0;
     do begin
       #(t_step * NS);
-      elapsed += t_step;
       falling = 1'b0;
       for (int w = 0; w < 16; w++) begin
         if (misses[w] == 0)
@@ -140,6 +136,8 @@ module carm_macro_model #(
   // latched at D1. A split short of v_sense reads as unknown, and so does any
   // word that the delayed write copies from it at D2.
   function automatic logic [7:0] sensed(input logic [7:0] word);
+    real split;                              // bit-line split at the strobe, V
+
     split = i_cell * (t_strobe - t_word_line) / c_bit_line;
     return (split >= v_sense) ? word : 8'bx;
   endfunction

@@ -14,7 +14,6 @@ from stimulus import sources  # noqa: E402
 BITS = 8
 WORDS = 16
 ROW_WORD = 0xDA        # misses the key 0x5A in bit 7 only, as word 15 of the search case
-READ_WORD = 0x80       # the read cell of column 7 stores 1, so Q7 rises
 KEY = 0x5A
 CHARGE = 20e-6         # test current of the capacitance runs, A
 MATCH_LOAD = 10e-15    # controller input and wire on MATCH, as in the macro benches
@@ -22,14 +21,6 @@ MATCH_LOAD = 10e-15    # controller input and wire on MATCH, as in the macro ben
 # Cycles of the path run: a read of word 0, a search, and a compact of word 0
 # onto itself, which raises DW.
 PATH_CYCLES = [('read', 0), ('search', KEY, 0x00), ('compact', 0, 0)]
-
-DEVICE = ('sky130_fd_pr__{kind}fet_01v8 L=0.15 W={w} nf=1 ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g} '
-          'nrd={r:.4g} nrs={r:.4g} sa=0 sb=0 sd=0')
-
-
-def device(kind, width):
-    return DEVICE.format(kind=kind, w=width, a=width * 0.29, p=2 * (width + 0.29), r=0.29 / width)
-
 
 def step():
     """The test current, off in the DC sweeps and on from 0.1 ns."""
@@ -43,8 +34,8 @@ def ic(cell, one):
 
 # CAPACITANCE AND DC RUN
 # Each line is charged from a known current with everything on it idle, and
-# C = I dt / dV over the middle of the swing. The DC sweeps give the stack
-# current against the match-line level, the flag's trip and the read current.
+# C = I dt / dV over the middle of the swing. The DC sweep gives the flag's
+# trip, and the same transient the stack and read currents.
 def load_deck(header, netlist, wires, supply):
     lines = ['model block runs: line capacitance, stack and cell current, flag trip',
              f'.include {header}', f'.include {netlist}', '.option num_threads=1 klu',
