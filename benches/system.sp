@@ -83,7 +83,10 @@ Berr_code err_code 0 V=(v(err0)+2*v(err1)+4*v(err2)+8*v(err3)+16*v(err4)+32*v(er
 .control
 set num_threads=1
 save v(vddm) v(done) v(err_code)
-tran 25p 360n
+* The bench prints a count of wrong answers and no crossing time, so its step is left to
+* the truncation-error control up to 250 ps (a fortieth of the cycle); a 25 ps cap took
+* twice the CPU time at tt for the same answers and the same DONE edge.
+tran 25p 360n 0 250p
 let half = v(vddm)[0] / 2
 let t_done = -1
 let err_end = -1
