@@ -65,7 +65,7 @@ The controller launches each operation on the rising edge of CLK, and the macro 
 
 ## Results
 
-The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on fee5b27. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage, including the agreement of the model (at most 1.8%, at fs_hot) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (24) and fs_hot (12) and gates nothing.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on 1c1b956. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage, including the agreement of the model (at most 1.8%, at fs_hot) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (24) and fs_hot (12) and gates nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -122,17 +122,17 @@ CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python pac
 
 ## Run times
 
-The last whole CI run (commit fee5b27) took 215 CPU minutes and 37 min 19 s of wall time on 8 cores with `-j 7`. CPU time of one run of each macro bench at its slowest corner, from that run:
+The last whole CI run (commit 1c1b956) took 165.6 CPU minutes (9717 s user and 221 s system) and 29 min 13 s of wall time on 8 cores with `-j 7`, with 2.56 GB of peak memory in one run. Time of one run of each macro bench at its slowest corner, from the times of its first and last files in that run:
 
 | bench | content | slowest corner | time of one run | time-out |
 |---|---|---|---|---|
-| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | fs_hot | 300 s | 30 min |
-| read | 4 cycles | sf_cold | 194 s | 20 min |
-| compact | two runs of 8 cycles, at 100 MHz and at 200 MHz | sf_cold | 288 s | 30 min |
-| handover | 10 cycles | sf_cold | 336 s | 30 min |
-| system | 36 cycles with the controller in co-simulation | ff_hot | 990 s | 60 min |
-| model | two block runs, the model in Icarus, a one-cycle macro search and 5,000 commands of traffic | ff_hot | 128 s | 15 min |
+| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | tt | 297 s | 30 min |
+| read | 4 cycles | sf_cold | 197 s | 20 min |
+| compact | two runs of 8 cycles, at 100 MHz and at 200 MHz | sf_cold | 311 s | 30 min |
+| handover | 10 cycles | sf_cold | 302 s | 30 min |
+| system | 36 cycles with the controller in co-simulation | sf_cold | 421 s | 60 min |
+| model | two block runs, the model in Icarus, a one-cycle macro search and 5,000 commands of traffic | ss_cold | 132 s | 15 min |
 
-Each run is one thread, so its time is about its CPU time. The whole run is over the budget of about 200 CPU minutes that CI aims at. The run before it, on 4ab08c1 with a 15-cycle search case, took 202.7 CPU minutes, and single runs take 5 to 30% more CPU than when fewer run at once, so the figure moves with what shares the cache. On a 2-core machine the whole run would take about 108 minutes of wall time at this CPU, against CI's limit of 120.
+Each run is one thread, so its time is about its CPU time. The whole run is within the budget of about 200 CPU minutes that CI aims at. The two runs before it went over: 202.7 CPU minutes on 4ab08c1 and 215 on fee5b27, when the system bench capped its time step at 25 ps and took 928 to 990 s a corner. Its step is now left to the truncation-error control up to 250 ps (doc/design_notes.md, CI run time). Single runs take 5 to 30% more CPU than when fewer run at once, so the figure moves with what shares the cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
 
 The mismatch benches (sense, snm, write) take about two seconds a sample, and the core bench about 40 s a corner. The three faults of `signoff/sukmatch.toml` rerun the model bench, the sense bench and the logic bench at every corner.

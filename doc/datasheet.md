@@ -2,7 +2,7 @@
 
 sukmatch is a 16-word by 8-bit content-addressable and reentrant memory (CARM) hard macro on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8), with its controller sukmatch_ctrl on sky130_fd_sc_hd. It is the token-matching unit of a dataflow accelerator. A token's key is searched against every valid word in one cycle, every match is reported in priority order, a matched word is removed by the delayed write, which copies the top word N-1 into it within the same cycle, and a token that finds no partner is pushed at N.
 
-These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit fee5b27 (2026-12-23), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
+These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit 1c1b956 (2026-12-23), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
 
 ## Block diagram
 
@@ -105,8 +105,8 @@ MATCH is valid by the search time after the falling edge, at most 1.60 ns (ss_co
 | clock | 100 MHz from the bench |
 | corners | tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C), fs_hot (1.62 V, 85 C) |
 | memory of one macro simulation | about 2.5 GB |
-| CPU of the slowest macro run | 990 s for the system bench at ff_hot |
-| whole CI run | 215 CPU minutes and 37 min 19 s of wall time on 8 cores |
+| CPU of the slowest macro run | 421 s for the system bench at sf_cold |
+| whole CI run | 165.6 CPU minutes and 29 min 13 s of wall time on 8 cores |
 
 Nothing is trimmed, so every margin below is untrimmed.
 
@@ -151,7 +151,7 @@ Responses come in command order. A command's first response comes two rising edg
 
 ## Electrical characteristics
 
-Figures are from the whole CI run on fee5b27. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
+Figures are from the whole CI run on 1c1b956. The run on fee5b27, before the system bench's time step was freed, gave the same figures to the digits shown. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -197,7 +197,7 @@ The crossings of the ranges (slow and hot, fast and hot at low supply, fast and 
 
 ## Curves
 
-The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run.
+The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run.
 
 A one-bit miss against a full match in one search at tt (search bench, extracted core): the missing word's match line passes its trip and MATCH falls 1.02 ns after CLK, while the full match stays above VDD.
 

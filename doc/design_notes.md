@@ -82,7 +82,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 ## CI run time
 
 - **Over the CPU budget.** The whole CI run on 4ab08c1 passed (both configurations SIGNOFF PASS) but took 202.7 CPU minutes and 36 min 11 s of wall time on 8 cores with `-j 7`, against about 200. The model bench adds ten runs (five corners and the rerun of its fault) and the two circuit faults rerun their rows at every corner. Single runs also took 5 to 27% more CPU than in the run on a3c51d2, with seven macro runs sharing the 32 MB cache. The search case went from 15 to 11 cycles: the energy is now averaged over four alternating searches instead of eight, and the history pair and the masked pair are unchanged. That is closer to the review's cap of 9 search cycles. The next whole run, on fee5b27, passed again but took 215 CPU minutes and 37 min 19 s, with the system bench at 990 s at ff_hot against 794 s in the run before, so the cut did not bring the run under the budget. It stays over, and the README says so.
-- **The system bench's step was capped at 25 ps.** Its `tran 25p 360n` left the maximum step at the output step, so the run took 15,328 points over 36 cycles whatever the circuit did, and it was the largest part of the CPU time: about 80 minutes over the five corners. The known trap of the kit notes says not to cap the step below what the edges need. That bench prints only its count of wrong answers and its DONE edge, so its step is now left to the truncation-error control up to 250 ps, a fortieth of the cycle. At tt, with three system runs at once, it took 489 s of CPU and 4,863 points, against 990 s and 15,328 points with the cap, with 0 errors and DONE at edge 34 in both (t_done 345.331 against 345.330 ns). A 100 ps limit took 531 s. The same 250 ps limit on the search bench at tt took 132 s instead of about 280 s but moved the search time from 1.023 ns (CI run on fee5b27) to 1.046 ns and the masked energy from 4.921 to 4.947 pJ, so the benches that print crossing times and energies keep the 25 ps cap.
+- **The system bench's step was capped at 25 ps.** Its `tran 25p 360n` left the maximum step at the output step, so the run took 15,328 points over 36 cycles whatever the circuit did, and it was the largest part of the CPU time: about 80 minutes over the five corners. The known trap of the kit notes says not to cap the step below what the edges need. That bench prints only its count of wrong answers and its DONE edge, so its step is now left to the truncation-error control up to 250 ps, a fortieth of the cycle. At tt, with three system runs at once, it took 489 s of CPU and 4,863 points, against 990 s and 15,328 points with the cap, with 0 errors and DONE at edge 34 in both (t_done 345.331 against 345.330 ns). A 100 ps limit took 531 s. The same 250 ps limit on the search bench at tt took 132 s instead of about 280 s but moved the search time from 1.023 ns (CI run on fee5b27) to 1.046 ns and the masked energy from 4.921 to 4.947 pJ, so the benches that print crossing times and energies keep the 25 ps cap. The whole CI run on 1c1b956 then took 165.6 CPU minutes and 29 min 13 s of wall time, with the system bench at 370 to 421 s a corner, 0 errors and DONE at edge 34 at all five, and every other figure as on fee5b27 to the digits of the datasheet.
 
 ## Planted faults
 
