@@ -4,89 +4,143 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=ML}
-C {ipin.sym} -300 30 0 0 {name=p2 lab=PCHML_B}
-C {ipin.sym} -300 60 0 0 {name=p3 lab=FLAGEN}
-C {opin.sym} -300 90 0 0 {name=p4 lab=MATCH}
-C {iopin.sym} -300 120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=VSS}
-T {PRECHARGE} 40 -30 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 100 0 0 {name=l1_g lab=PCHML_B}
-C {lab_pin.sym} 120 70 0 1 {name=l1_t lab=VDD}
-C {lab_pin.sym} 120 100 0 1 {name=l1_b lab=VDD}
-C {lab_pin.sym} 120 130 0 1 {name=l1_s lab=ML}
-T {30 fF to 0.95 VDD in 1.5 ns at sf_cold} 40 155 0 0 0.2 0.2 {}
-T {SENSE, FLAG LATCH, MATCH DRIVER} 40 230 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 360 0 0 {name=l2_g lab=FLAGEN}
-C {lab_pin.sym} 120 330 0 1 {name=l2_t lab=flagen_b}
-C {lab_pin.sym} 120 360 0 1 {name=l2_b lab=VSS}
-C {lab_pin.sym} 120 390 0 1 {name=l2_s lab=VSS}
-T {minimum: one latch clock} 40 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 360 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 360 0 0 {name=l3_g lab=FLAGEN}
-C {lab_pin.sym} 580 330 0 1 {name=l3_t lab=VDD}
-C {lab_pin.sym} 580 360 0 1 {name=l3_b lab=VDD}
-C {lab_pin.sym} 580 390 0 1 {name=l3_s lab=flagen_b}
-T {minimum: one latch clock} 500 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 360 0 0 {name=M4 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 360 0 0 {name=l4_g lab=ML}
-C {lab_pin.sym} 1040 330 0 1 {name=l4_t lab=VDD}
-C {lab_pin.sym} 1040 360 0 1 {name=l4_b lab=VDD}
-C {lab_pin.sym} 1040 390 0 1 {name=l4_s lab=sense_p}
-T {trip near VDD/2, flag up fast} 960 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 360 0 0 {name=M5 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 360 0 0 {name=l5_g lab=flagen_b}
-C {lab_pin.sym} 1500 330 0 1 {name=l5_t lab=sense_p}
-C {lab_pin.sym} 1500 360 0 1 {name=l5_b lab=VDD}
-C {lab_pin.sym} 1500 390 0 1 {name=l5_s lab=flag}
-T {trip near VDD/2, flag up fast} 1420 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 360 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 360 0 0 {name=l6_g lab=FLAGEN}
-C {lab_pin.sym} 1960 330 0 1 {name=l6_t lab=flag}
-C {lab_pin.sym} 1960 360 0 1 {name=l6_b lab=VSS}
-C {lab_pin.sym} 1960 390 0 1 {name=l6_s lab=sense_n}
-T {trip near VDD/2} 1880 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 360 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 360 0 0 {name=l7_g lab=ML}
-C {lab_pin.sym} 2420 330 0 1 {name=l7_t lab=sense_n}
-C {lab_pin.sym} 2420 360 0 1 {name=l7_b lab=VSS}
-C {lab_pin.sym} 2420 390 0 1 {name=l7_s lab=VSS}
-T {trip near VDD/2} 2340 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 620 0 0 {name=l8_g lab=flag}
-C {lab_pin.sym} 120 590 0 1 {name=l8_t lab=MATCH}
-C {lab_pin.sym} 120 620 0 1 {name=l8_b lab=VSS}
-C {lab_pin.sym} 120 650 0 1 {name=l8_s lab=VSS}
-T {MATCH down into 10 fF, miss path} 40 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 620 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 620 0 0 {name=l9_g lab=flag}
-C {lab_pin.sym} 580 590 0 1 {name=l9_t lab=VDD}
-C {lab_pin.sym} 580 620 0 1 {name=l9_b lab=VDD}
-C {lab_pin.sym} 580 650 0 1 {name=l9_s lab=MATCH}
-T {MATCH up into 10 fF in late P} 500 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 620 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 620 0 0 {name=l10_g lab=MATCH}
-C {lab_pin.sym} 1040 590 0 1 {name=l10_t lab=VDD}
-C {lab_pin.sym} 1040 620 0 1 {name=l10_b lab=VDD}
-C {lab_pin.sym} 1040 650 0 1 {name=l10_s lab=flag_fp}
-T {minimum: keeper} 960 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 620 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 620 0 0 {name=l11_g lab=FLAGEN}
-C {lab_pin.sym} 1500 590 0 1 {name=l11_t lab=flag_fp}
-C {lab_pin.sym} 1500 620 0 1 {name=l11_b lab=VDD}
-C {lab_pin.sym} 1500 650 0 1 {name=l11_s lab=flag}
-T {minimum: keeper} 1420 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 620 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 620 0 0 {name=l12_g lab=flagen_b}
-C {lab_pin.sym} 1960 590 0 1 {name=l12_t lab=flag}
-C {lab_pin.sym} 1960 620 0 1 {name=l12_b lab=VSS}
-C {lab_pin.sym} 1960 650 0 1 {name=l12_s lab=flag_fn}
-T {minimum: keeper} 1880 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 620 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 620 0 0 {name=l13_g lab=MATCH}
-C {lab_pin.sym} 2420 590 0 1 {name=l13_t lab=flag_fn}
-C {lab_pin.sym} 2420 620 0 1 {name=l13_b lab=VSS}
-C {lab_pin.sym} 2420 650 0 1 {name=l13_s lab=VSS}
-T {minimum: keeper} 2340 675 0 0 0.2 0.2 {}
+T {PRECHARGE} 40 -300 0 0 0.4 0.4 {}
+T {SENSE, FLAG LATCH, MATCH DRIVER} 440 -300 0 0 0.4 0.4 {}
+T {30 fF to 0.95 VDD in 1.5 ns at sf_cold} 70 -125 0 1 0.2 0.2 {}
+T {minimum: one latch clock} 910 130 0 0 0.2 0.2 {}
+T {minimum: one latch clock} 910 -105 0 0 0.2 0.2 {}
+T {trip near VDD/2, flag up fast} 610 -130 0 0 0.2 0.2 {}
+T {trip near VDD/2, flag up fast} 490 -15 0 1 0.2 0.2 {}
+T {trip near VDD/2} 510 40 0 0 0.2 0.2 {}
+T {trip near VDD/2} 510 205 0 0 0.2 0.2 {}
+T {MATCH down into 10 fF, miss path} 1670 40 0 0 0.2 0.2 {}
+T {MATCH up into 10 fF in late P} 1670 -15 0 0 0.2 0.2 {}
+T {minimum: keeper} 1420 -140 0 0 0.2 0.2 {}
+T {minimum: keeper} 1310 -15 0 0 0.2 0.2 {}
+T {minimum: keeper} 1310 40 0 0 0.2 0.2 {}
+T {minimum: keeper} 1420 170 0 0 0.2 0.2 {}
+N -40 -220 120 -220 {lab=VDD}
+N 120 -220 190 -220 {lab=VDD}
+N 190 -220 500 -220 {lab=VDD}
+N 500 -220 570 -220 {lab=VDD}
+N 570 -220 900 -220 {lab=VDD}
+N 900 -220 970 -220 {lab=VDD}
+N 970 -220 1300 -220 {lab=VDD}
+N 1300 -220 1400 -220 {lab=VDD}
+N 1400 -220 1660 -220 {lab=VDD}
+N 1660 -220 1730 -220 {lab=VDD}
+N -40 250 500 250 {lab=VSS}
+N 500 250 620 250 {lab=VSS}
+N 620 250 900 250 {lab=VSS}
+N 900 250 1000 250 {lab=VSS}
+N 1000 250 1300 250 {lab=VSS}
+N 1300 250 1400 250 {lab=VSS}
+N 1400 250 1660 250 {lab=VSS}
+N 1660 250 1760 250 {lab=VSS}
+N -40 -140 80 -140 {lab=PCHML_B}
+N -40 15 120 15 {lab=ML}
+N 120 15 300 15 {lab=ML}
+N -40 80 460 80 {lab=FLAGEN}
+N 120 -220 120 -170 {lab=VDD}
+N 120 -140 190 -140 {lab=VDD}
+N 190 -220 190 -140 {lab=VDD}
+N 120 -110 120 15 {lab=ML}
+N 300 -140 460 -140 {lab=ML}
+N 300 -140 300 15 {lab=ML}
+N 300 15 300 170 {lab=ML}
+N 300 170 460 170 {lab=ML}
+N 500 -220 500 -170 {lab=VDD}
+N 500 -140 570 -140 {lab=VDD}
+N 570 -220 570 -140 {lab=VDD}
+N 500 -110 500 -95 {lab=sense_p}
+N 500 -95 500 -80 {lab=sense_p}
+N 380 -50 500 -50 {lab=VDD}
+N 500 -20 500 15 {lab=flag}
+N 500 15 500 50 {lab=flag}
+N 500 110 500 125 {lab=sense_n}
+N 500 125 500 140 {lab=sense_n}
+N 500 80 620 80 {lab=VSS}
+N 620 80 620 170 {lab=VSS}
+N 620 170 620 250 {lab=VSS}
+N 500 170 620 170 {lab=VSS}
+N 500 200 500 250 {lab=VSS}
+N 900 -220 900 -170 {lab=VDD}
+N 900 -140 970 -140 {lab=VDD}
+N 970 -220 970 -140 {lab=VDD}
+N 820 -140 860 -140 {lab=FLAGEN}
+N 820 170 860 170 {lab=FLAGEN}
+N 900 200 900 250 {lab=VSS}
+N 900 170 1000 170 {lab=VSS}
+N 1000 170 1000 250 {lab=VSS}
+N 900 -110 900 -50 {lab=flagen_b}
+N 900 -50 900 80 {lab=flagen_b}
+N 900 80 900 140 {lab=flagen_b}
+N 540 -50 900 -50 {lab=flagen_b}
+N 900 80 1120 80 {lab=flagen_b}
+N 1120 80 1260 80 {lab=flagen_b}
+N 500 15 700 15 {lab=flag}
+N 700 15 1300 15 {lab=flag}
+N 1300 15 1580 15 {lab=flag}
+N 1300 -220 1300 -170 {lab=VDD}
+N 1220 -140 1260 -140 {lab=MATCH}
+N 1300 -110 1300 -95 {lab=flag_fp}
+N 1300 -95 1300 -80 {lab=flag_fp}
+N 1220 -50 1260 -50 {lab=FLAGEN}
+N 1300 -20 1300 15 {lab=flag}
+N 1300 15 1300 50 {lab=flag}
+N 1300 110 1300 125 {lab=flag_fn}
+N 1300 125 1300 140 {lab=flag_fn}
+N 1220 170 1260 170 {lab=MATCH}
+N 1300 200 1300 250 {lab=VSS}
+N 1300 -50 1400 -50 {lab=VDD}
+N 1400 -140 1400 -50 {lab=VDD}
+N 1400 -220 1400 -140 {lab=VDD}
+N 1300 -140 1400 -140 {lab=VDD}
+N 1300 80 1400 80 {lab=VSS}
+N 1400 80 1400 170 {lab=VSS}
+N 1400 170 1400 250 {lab=VSS}
+N 1300 170 1400 170 {lab=VSS}
+N 1580 -50 1620 -50 {lab=flag}
+N 1580 -50 1580 15 {lab=flag}
+N 1580 15 1580 80 {lab=flag}
+N 1580 80 1620 80 {lab=flag}
+N 1660 -220 1660 -80 {lab=VDD}
+N 1660 -50 1730 -50 {lab=VDD}
+N 1730 -220 1730 -50 {lab=VDD}
+N 1660 110 1660 250 {lab=VSS}
+N 1660 80 1760 80 {lab=VSS}
+N 1760 80 1760 250 {lab=VSS}
+N 1660 -20 1660 15 {lab=MATCH}
+N 1660 15 1660 50 {lab=MATCH}
+N 1660 15 1840 15 {lab=MATCH}
+C {iopin.sym} -40 15 0 1 {name=p1 lab=ML}
+C {ipin.sym} -40 -140 0 0 {name=p2 lab=PCHML_B}
+C {ipin.sym} -40 80 0 0 {name=p3 lab=FLAGEN}
+C {opin.sym} 1840 15 0 0 {name=p4 lab=MATCH}
+C {iopin.sym} -40 -220 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -40 250 0 1 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -140 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 170 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -140 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -140 0 0 {name=M4 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -50 0 1 {name=M5 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 80 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 170 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 80 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -50 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -140 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -50 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 80 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 170 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 500 -95 0 0 {name=l1 lab=sense_p}
+C {lab_pin.sym} 380 -50 0 0 {name=l2 lab=VDD}
+C {lab_wire.sym} 500 125 0 0 {name=l3 lab=sense_n}
+C {lab_pin.sym} 820 -140 0 0 {name=l4 lab=FLAGEN}
+C {lab_pin.sym} 820 170 0 0 {name=l5 lab=FLAGEN}
+C {lab_wire.sym} 1120 80 0 0 {name=l6 lab=flagen_b}
+C {lab_wire.sym} 700 15 0 0 {name=l7 lab=flag}
+C {lab_pin.sym} 1220 -140 0 0 {name=l8 lab=MATCH}
+C {lab_wire.sym} 1300 -95 0 0 {name=l9 lab=flag_fp}
+C {lab_pin.sym} 1220 -50 0 0 {name=l10 lab=FLAGEN}
+C {lab_wire.sym} 1300 125 0 0 {name=l11 lab=flag_fn}
+C {lab_pin.sym} 1220 170 0 0 {name=l12 lab=MATCH}
