@@ -10,6 +10,26 @@ SHOWN = [((65, 20), 0x40a040), ((65, 44), 0x80c080), ((66, 20), 0xd04040), ((67,
          ((66, 44), 0x000000), ((67, 44), 0x000000), ((68, 44), 0x000000), ((69, 44), 0x000000)]
 
 
+# SCALE BAR
+BAR = 10.0      # um
+STRIP = 4.0     # um of white below the core that holds the bar
+BORDER = 1.0    # um
+
+
+def scale_bar(box):
+    """A ruler of BAR um under the lower left corner of the core, labelled at its right end."""
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(box.left, box.bottom - STRIP / 2)
+    ruler.p2 = db.DPoint(box.left + BAR, box.bottom - STRIP / 2)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.outline = lay.Annotation.OutlineDiag
+    ruler.fmt = f'  {BAR:g} µm'  # leading spaces keep the label off the end tick
+    ruler.main_position = lay.Annotation.PositionP2
+    ruler.main_xalign = lay.Annotation.AlignLeft
+    ruler.main_yalign = lay.Annotation.AlignCenter
+    return ruler
+
+
 def main(gds, png, width=700):
     view = lay.LayoutView()
     view.load_layout(gds, False)
@@ -22,10 +42,16 @@ def main(gds, png, width=700):
         properties.dither_pattern = 5 if layer in (64, 70) else 1
         view.insert_layer(view.end_layers(), properties)
     view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
+    view.set_config('ruler-color', '#000000')
     view.max_hier()
-    view.zoom_fit()
+
+    # core and scale bar
     box = view.active_cellview().cell.dbbox()
-    height = int(width * box.height() / box.width())
+    view.insert_annotation(scale_bar(box))
+    frame = db.DBox(box.left - BORDER, box.bottom - STRIP, box.right + BORDER, box.top + BORDER)
+    view.zoom_box(frame)
+    height = int(width * frame.height() / frame.width())
     view.save_image(png, width, height)
 
 
