@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, clock_edges, energy, extreme, first_crossing, read_raw, sample  # noqa: E402
+from measure import MeasureError, clock_edges, energy, extreme, first_crossing, mean, read_raw, sample  # noqa: E402
 from scenarios import ScenarioError, cell_node, expected, line_node, load  # noqa: E402
 
 WORDS = 16
@@ -15,6 +15,10 @@ BITS = 8
 SETTLE = 20e-12       # sample this long before the sense instant
 SENSE_SPLIT = 0.1     # line split that the sense amplifier resolves over mismatch, V
 WL_CLOSED = 0.1       # word line closed below this share of the supply
+LINE_EDGE = 0.1       # GND_BL or PCH_B has moved by this share of the supply
+WINDOW = 5e-9         # supply current averaged over this long
+HELD_END = 1.2e-9     # held-low window ends this long before the first rising edge, ahead of RST_B
+IDLE_START = 1e-9     # idle window starts this long after the clock's last fall
 
 
 class Run:
@@ -28,6 +32,7 @@ class Run:
             raise MeasureError(f'{rises.size} clock rises for {len(cycles)} cycles')
         self.rises = rises
         self.falls = [falls[falls > rise][0] for rise in rises[:len(cycles)]]
+        self.last_fall = falls[-1]
 
     def vector(self, name):
         try:
@@ -49,6 +54,23 @@ class Run:
     def q_errors(self, k, value):
         return sum(int(self.at(f'v(q{bit})', self.end(k)) > self.half) != (value >> bit) & 1
                    for bit in range(BITS))
+
+    def strobe_split(self, k):
+        """Smallest bit-line split over the bits at the STROBE edge of cycle k, or None without one."""
+        strobe = first_crossing(self.time, self.vector('v(xmacro.strobe)'), self.half, 1,
+                                self.falls[k], self.rises[k + 1])
+        if strobe is None:
+            return None
+        return min(abs(self.at(f'v(xmacro.bl{bit})', strobe) - self.at(f'v(xmacro.blb{bit})', strobe))
+                   for bit in range(BITS))
+
+    def flag_errors(self, k, answer, words=range(WORDS)):
+        return sum((self.at(f'v(match{word})', self.end(k)) > self.half) != bool(answer['match'][word])
+                   for word in words)
+
+    def current(self, start, stop):
+        """Mean supply current between start and stop."""
+        return -mean(self.time, self.vector('i(vsupply)'), start, stop)
 
     def memory_errors(self, k, memory, words=range(WORDS)):
         wrong = 0
@@ -116,11 +138,17 @@ def search_energy(run, answers, first, last):
 def read_figures(run, cycles, answers, ranges):
     errors = 0
     access = []
+    splits = []
     previous = None
     for k, answer in enumerate(answers):
         if answer['kind'] != 'read':
             continue
         errors += run.q_errors(k, answer['q'])
+        split = run.strobe_split(k)
+        if split is None:
+            errors += 1
+        else:
+            splits.append(split)
         if previous is not None:
             for bit in range(BITS):
                 new = (answer['q'] >> bit) & 1
@@ -136,19 +164,57 @@ def read_figures(run, cycles, answers, ranges):
     figures = {'errors': errors}
     if access:
         figures['access_ns'] = max(access) * 1e9
+    if splits and len(splits) == sum(a['kind'] == 'read' for a in answers):
+        figures['split_min_v'] = min(splits)
+    if ranges.get('powerup'):
+        figures.update(powerup_figures(run, cycles, answers))
     return figures
+
+
+def powerup_figures(run, cycles, answers):
+    """Supply current held low from power-up against the idle macro, and the errors of the cycles after it.
+
+    The held-low window closes before RST_B is released, and the idle window
+    opens after the clock has stopped low behind a NOP. The power-up state may
+    write any word before RST_B has cleared it, so only the words written after
+    power-up are judged.
+    """
+    first = run.rises[0]
+    held = run.current(first - HELD_END - WINDOW, first - HELD_END)
+    idle = run.current(run.last_fall + IDLE_START, run.last_fall + IDLE_START + WINDOW)
+    if idle <= 0:
+        raise MeasureError(f'the idle macro draws {idle:.3g} A')
+    written = sorted({operation[1] if operation[0] == 'write' else operation[2]
+                      for operation in cycles if operation[0] in ('write', 'compact')})
+    if not written:
+        raise MeasureError('the power-up case writes no word to judge')
+    errors = 0
+    for k, answer in enumerate(answers):
+        if answer['kind'] == 'search':
+            errors += run.flag_errors(k, answer, written)
+    reads = [k for k, answer in enumerate(answers) if answer['kind'] == 'read']
+    if reads:
+        errors += run.q_errors(reads[0], answers[reads[0]]['q'])
+    last = len(answers) - 1
+    errors += run.memory_errors(last, answers[last]['memory'], written)
+    return {'held_low_ua': held * 1e6, 'idle_ua': idle * 1e6, 'powerup_ratio': held / idle,
+            'powerup_errors': errors}
 
 
 def compact_figures(run, cycles, answers, ranges):
     errors = 0
     margins = []
-    closings = []
+    guards = []
+    splits = []
     for k, (operation, answer) in enumerate(zip(cycles, answers)):
         if answer['kind'] == 'read':
             errors += run.q_errors(k, answer['q'])
         if answer['kind'] != 'compact':
             continue
         errors += run.memory_errors(k, answer['memory'])
+        split = run.strobe_split(k)
+        if split is not None:
+            splits.append(split)
         strobe = first_crossing(run.time, run.vector('v(xmacro.strobe)'), run.half, 1,
                                 run.falls[k], run.rises[k + 1])
         valid = []
@@ -164,17 +230,31 @@ def compact_figures(run, cycles, answers, ranges):
         target = run.vector(f'v(xmacro.wl{operation[2]})')
         opened = first_crossing(run.time, target, run.half, 1, run.falls[k], run.rises[k + 1])
         closed = None if opened is None else first_crossing(run.time, target, WL_CLOSED * run.supply, -1, opened)
-        if closed is None:
+        moved = line_moved(run, k + 1)
+        if closed is None or moved is None:
             errors += 1
         else:
-            closings.append(run.rises[k + 1] - closed)
+            guards.append(moved - closed)
     figures = {'errors': errors}
     compacts = sum(a['kind'] == 'compact' for a in answers)
     if margins and len(margins) == compacts:
         figures['d1_margin_ns'] = min(margins) * 1e9
-    if closings and len(closings) == compacts:
-        figures['wlx_closed_ns'] = min(closings) * 1e9
+    if guards and len(guards) == compacts:
+        figures['wlx_guard_ns'] = min(guards) * 1e9
+    if splits and len(splits) == compacts:
+        figures['split_min_v'] = min(splits)
     return figures
+
+
+def line_moved(run, k):
+    """First time in the P of cycle k that GND_BL rises or PCH_B falls by a tenth of the supply."""
+    stop = run.rises[k + 1] if k + 1 < len(run.rises) else np.inf
+    ground = first_crossing(run.time, run.vector('v(xmacro.gnd_bl)'), LINE_EDGE * run.supply, 1,
+                            run.rises[k], stop)
+    precharge = first_crossing(run.time, run.vector('v(xmacro.pch_b)'), (1 - LINE_EDGE) * run.supply, -1,
+                               run.rises[k], stop)
+    moved = [t for t in (ground, precharge) if t is not None]
+    return min(moved) if moved else None
 
 
 def handover_figures(run, cycles, answers, ranges):
@@ -183,8 +263,7 @@ def handover_figures(run, cycles, answers, ranges):
         if answer['kind'] in ('read',):
             errors += run.q_errors(k, answer['q'])
         if answer['kind'] == 'search':
-            errors += sum((run.at(f'v(match{word})', run.end(k)) > run.half) != bool(answer['match'][word])
-                          for word in range(WORDS))
+            errors += run.flag_errors(k, answer)
     last = len(answers) - 1
     errors += run.memory_errors(last, answers[last]['memory'])
     return {'errors': errors}

@@ -1,11 +1,9 @@
-* SUPPLY AND CLOCK
+* SUPPLY
+* The clock and RST_B come with the pin sources of each bench.
 vsupply vddm 0 {vdd}
-* The clock starts high, so the input latches are open at the operating point.
-vclock s_clk 0 pulse({vdd} 0 {t0+tclk/2} 50p 50p {tclk/2-50p} {tclk})
-rclock s_clk clk 500
 
 * MACRO
-xmacro clk op_rd op_wr op_sr op_cp a0 a1 a2 a3
+xmacro clk rst_b op_rd op_wr op_sr op_cp a0 a1 a2 a3
 + xsel0 xsel1 xsel2 xsel3 xsel4 xsel5 xsel6 xsel7 xsel8 xsel9 xsel10 xsel11 xsel12 xsel13 xsel14 xsel15
 + d0 d1 d2 d3 d4 d5 d6 d7
 + m0 m1 m2 m3 m4 m5 m6 m7

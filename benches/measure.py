@@ -62,6 +62,16 @@ def extreme(time, values, start, stop, pick):
     return float(pick(values[inside]))
 
 
+def mean(time, values, start, stop):
+    """Time average of values between start and stop."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f'no data between {start:.4g} and {stop:.4g} s')
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def energy(time, current, voltage, start, stop):
     """Energy delivered by a source whose branch current is current (ngspice sign)."""
     inside = (time >= start) & (time <= stop)

@@ -19,11 +19,13 @@ vsup vdd 0 {vdd}
 * ff_hot in the timing_phases block run). Read 1 (BLB falls, Q = 1) strobes at
 * 1.6 ns, read 2 (BL falls, Q = 0) at 4.6 ns, and each ends at 3.0 or 6.0 ns,
 * where SAE and STROBE fall and the lines are precharged again.
-vpch_in pch_in 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
-vsae_in sae_in 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
-vstrobe_in strobe_in 0 pwl(0 {vdd} 1.6n {vdd} 1.65n 0 3.0n 0 3.05n {vdd} 4.6n {vdd} 4.65n 0 6.0n 0 6.05n {vdd})
-vsplit_blb_in split_blb_in 0 pwl(0 0 1.05n 0 1.1n {vdd} 3.0n {vdd} 3.05n 0)
-vsplit_bl_in split_bl_in 0 pwl(0 0 4.05n 0 4.1n {vdd} 6.0n {vdd} 6.05n 0)
+* The dc values set the sense bias of the offset sweeps: SAE on, STROBE and
+* precharge off, BL held at VDD and BLB at the reference.
+vpch_in pch_in 0 dc 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
+vsae_in sae_in 0 dc 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 4.0n {vdd} 4.05n 0 6.0n 0 6.05n {vdd})
+vstrobe_in strobe_in 0 dc {vdd} pwl(0 {vdd} 1.6n {vdd} 1.65n 0 3.0n 0 3.05n {vdd} 4.6n {vdd} 4.65n 0 6.0n 0 6.05n {vdd})
+vsplit_blb_in split_blb_in 0 dc {vdd} pwl(0 0 1.05n 0 1.1n {vdd} 3.0n {vdd} 3.05n 0)
+vsplit_bl_in split_bl_in 0 dc 0 pwl(0 0 4.05n 0 4.1n {vdd} 6.0n {vdd} 6.05n 0)
 xpch_drv pch_in pch_b vdd 0 inverter wn=0.42 wp=0.84
 xsae_drv sae_in sae vdd 0 inverter wn=1 wp=2
 xstrobe_drv strobe_in strobe vdd 0 inverter wn=1 wp=2
@@ -52,9 +54,52 @@ cq q 0 10f
 cwback wback 0 3f
 .ic v(x1.held)=0 v(x1.held_b)={vdd}
 
+* OFFSET FORCING
+* Open (1 TOhm) except in the offset sweeps, where they hold OUT and OUTB at
+* half the supply, or set OUT - OUTB.
+rhold_out x1.out hold 1T
+rhold_outb x1.outb hold 1T
+vhold hold 0 {vdd/2}
+rforce_latch x1.out force_latch 1T
+vforce_latch force_latch x1.outb 0
+
 .option num_threads=1
 .control
 set num_threads=1
+
+* PREAMPLIFIER BALANCE
+* BL stays at VDD while BLB is swept through it, so the line split is VDD - BLB.
+* Both outputs are held at half the supply, where the latch trips, and the
+* balance is where the two preamplifiers drive equal currents into them. Left
+* free, each output rails and the balance falls anywhere between the two
+* amplifiers' own offsets. Both sweeps are smooth through their zero, so their
+* coarse steps place it within 0.02 mV of a 0.5 mV step.
+let supply_dc = @vsup[dc]
+let low = supply_dc - 0.2
+let high = supply_dc + 0.2
+alter rhold_out = 1
+alter rhold_outb = 1
+dc vref $&low $&high 5m
+alter rhold_out = 1T
+alter rhold_outb = 1T
+let split_out = v(x1.out) - v(x1.outb)
+meas dc balance_ref find v(ref) when split_out=0
+let pre_offset = supply_dc - balance_ref
+set pre_offset = $&pre_offset
+
+* LATCH BALANCE
+* STROBE on, so the preamplifier tails are off and the latch holds OUT - OUTB
+* against the forcing source; its metastable point is where that source
+* carries no current.
+alter vstrobe_in dc = 0
+alter rforce_latch = 1
+dc vforce_latch -0.25 0.25 10m
+let forced = v(force_latch) - v(x1.outb)
+meas dc latch_offset find forced when i(vforce_latch)=0
+set latch_offset = $&latch_offset
+alter rforce_latch = 1T
+alter vstrobe_in dc = $&supply_dc
+
 save v(vdd) v(bl) v(blb) v(strobe) v(q) v(wback) v(x1.out) v(x1.outb)
 tran 2p 7.5n
 meas tran supply find v(vdd) at=0.5n
@@ -114,6 +159,18 @@ if delay_one > 0
   end
 end
 echo "errors = $&errors"
+
+* INPUT-REFERRED OFFSET
+* The latch's balance is referred to the lines through the preamplifier's
+* gain at the strobe, taken from the two reads with the offset cancelled.
+let strobe_gain = (split_one + split_zero) / (2*supply - line_one - line_zero)
+let offset_mv = ($pre_offset + $latch_offset/strobe_gain)*1000
+let pre_offset_mv = $pre_offset*1000
+let latch_offset_mv = $latch_offset*1000
+echo "pre_offset_mv = $&pre_offset_mv"
+echo "latch_offset_mv = $&latch_offset_mv"
+echo "strobe_gain = $&strobe_gain"
+echo "offset_mv = $&offset_mv"
 quit
 .endc
 .end

@@ -8,6 +8,11 @@ sukmatch system bench: the controller in co-simulation around the transistor mac
 .include $ROOT/benches/frame.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* CLOCK
+* It starts high, so the input latches are open at the operating point.
+vclock s_clk 0 pulse({vdd} 0 {t0+tclk/2} 50p 50p {tclk/2-50p} {tclk})
+rclock s_clk clk 500
+
 * CONTROLLER
 * system_top holds sukmatch_ctrl, its command script and a reference model that counts wrong answers.
 ain [ clk q7 q6 q5 q4 q3 q2 q1 q0 match15 match14 match13 match12 match11 match10 match9 match8
@@ -20,14 +25,14 @@ acontroller [ clk_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d match15_d match14_d 
 + match1_d match0_d ]
 + [ op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d xsel11_d
 + xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d d7_d d6_d
-+ d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d err7_d err6_d err5_d err4_d
-+ err3_d err2_d err1_d err0_d done_d ] controller
++ d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rst_b_d err7_d err6_d err5_d
++ err4_d err3_d err2_d err1_d err0_d done_d ] controller
 aout_macro [ op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d
 + xsel11_d xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d
-+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d ]
++ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rst_b_d ]
 + [ op_rd_c op_wr_c op_sr_c op_cp_c a3_c a2_c a1_c a0_c xsel15_c xsel14_c xsel13_c xsel12_c xsel11_c
 + xsel10_c xsel9_c xsel8_c xsel7_c xsel6_c xsel5_c xsel4_c xsel3_c xsel2_c xsel1_c xsel0_c d7_c d6_c
-+ d5_c d4_c d3_c d2_c d1_c d0_c m7_c m6_c m5_c m4_c m3_c m2_c m1_c m0_c ] bridge_out
++ d5_c d4_c d3_c d2_c d1_c d0_c m7_c m6_c m5_c m4_c m3_c m2_c m1_c m0_c rst_b_c ] bridge_out
 aout_check [ err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d ]
 + [ err7 err6 err5 err4 err3 err2 err1 err0 done ] bridge_out
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/system_top.vvp"] delay={tco}
@@ -76,6 +81,7 @@ xbuf_m3 m3_c 0 0 vddm vddm m3 sky130_fd_sc_hd__buf_2
 xbuf_m2 m2_c 0 0 vddm vddm m2 sky130_fd_sc_hd__buf_2
 xbuf_m1 m1_c 0 0 vddm vddm m1 sky130_fd_sc_hd__buf_2
 xbuf_m0 m0_c 0 0 vddm vddm m0 sky130_fd_sc_hd__buf_2
+xbuf_rst_b rst_b_c 0 0 vddm vddm rst_b sky130_fd_sc_hd__buf_2
 
 * CHECK
 Berr_code err_code 0 V=(v(err0)+2*v(err1)+4*v(err2)+8*v(err3)+16*v(err4)+32*v(err5)+64*v(err6)+128*v(err7))/{vdd}

@@ -16,6 +16,11 @@ The model, the controller's error response and the planted faults changed the
 plan once more. Their faults, M1 to M5, were each shown by a run while they were
 built, and are in the fourth table.
 
+A review of the extracted landing found D1 to D5, and a review of the plan for
+the guards and the drawn periphery found E1 to E5. They are in the fifth table.
+E1, the search energy of the drawn periphery, belongs to the drawing of the
+column and has no line yet.
+
 First review
 ------------
 
@@ -228,8 +233,9 @@ Model, controller and faults
        and precharges to VDD leaves out the line's kick from the rising
        search lines and the stack's own turn-on.
      - minor
-     - t_stack_on is taken from the path block run, as the trip time less the
-       line's 50% time less the model's own discharge from VDD.
+     - The match line starts from its measured kick above VDD at a measured
+       stack onset. The first fix, t_stack_on solved from the trip time, made
+       the agreement hold by construction and was replaced (D1).
      - model bench at every corner (row ``agreement``).
    * - M2
      - The block runs use the carm_cell and carm_mlsense schematics while the
@@ -264,3 +270,94 @@ Model, controller and faults
      - The delay measures may fail, and the delay is printed only where Q
        switched both ways. Errors come from the latched levels.
      - row ``sense_latch`` and the fault ``tests/faults/mirror_length.patch``.
+
+
+Extracted landing and guards
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - t_stack_on and t_flag were solved from the path run's MATCH time, so the
+       model's one-bit miss equalled it whatever its capacitance and stack
+       current, and the agreement row could not see a wrong model. Multi-bit
+       misses, masks and reads were compared with nothing.
+     - serious
+     - Every model parameter is a measurement of its own quantity (table in
+       the design notes), the discharge comes from c_match_line and i(V), and
+       the model bench compares two- and four-bit misses under a mask and the
+       time to a 100 mV read split as well.
+     - model bench at every corner (rows ``agreement``, ``model_miss2``,
+       ``model_miss4``, ``model_split``); the fault
+       ``tests/faults/stack_length.patch`` gives 44.1% at tt on a patched copy.
+   * - D2
+     - No row tied the sense offset to the bit-line split at the strobe, so an
+       earlier strobe could cut into the offset unseen.
+     - serious
+     - The input-referred offset of each mismatch sample is measured, and the
+       smallest split at STROBE is printed by the read and compact benches.
+     - rows ``sense_offset``, ``sense_offset_ss_hot`` (sense bench, 30
+       samples), ``read_split`` and ``compact_split``.
+   * - D3
+     - A supply that comes up with CLK low leaves the op latches in any state,
+       and with several operations latched the macro fights itself for as long
+       as the clock stays low.
+     - serious
+     - A pin RST_B, driven by the controller straight from the system reset,
+       clears the four op latches of carm_timing without a fight. Every line
+       drive is gated by a latched operation.
+     - read bench, which powers up with CLK held low for 20 ns in the worst
+       latched state (rows ``powerup_current``, ``powerup_cycles``); 112 uA,
+       166 times idle, on a copy at tt with RST_B held high.
+   * - D4
+     - P waited for the replica word line, which followed WLEN, while WL(X)
+       follows DW and closes later, and the guard was printed but not judged.
+     - serious
+     - The replica word line's driver is a NOR of WLEN and DW, so it falls
+       after the later of the two.
+     - compact bench (row ``wlx_guard``, WL(X) closed to the first line edge
+       of the next P, at least 0.1 ns).
+   * - D5
+     - Search time and read access are measured from CLK fall, while the
+       controller launches each operation on the rising edge.
+     - answered
+     - The macro samples its inputs at CLK fall, where E starts. The datasheet
+       gives both figures from the launching rising edge as well.
+     - none beyond the rows.
+   * - E2
+     - One latched COMPACT with many XSEL bits set opens many word lines at D2
+       against one write driver a column at power-up.
+     - serious
+     - RST_B clears the COMPACT latch, and DW is gated by it.
+     - the power-up case sets every op latch and all sixteen XSEL latches
+       (rows ``powerup_current``, ``powerup_cycles``).
+   * - E3
+     - The added runs would take CI over its CPU budget.
+     - serious
+     - The power-up case opens the read deck, the model's comparisons share its
+       one search cycle and one added read cycle, and the offset is two short
+       DC sweeps inside the sense deck. The README budgets CPU by bench and
+       corner.
+     - README, section Run times, and the whole CI run's CPU minutes.
+   * - E4
+     - The offset target was set against a 100 mV split, while the macro's
+       split at STROBE is over 1.1 V.
+     - serious
+     - The input pair stays. The offset's sigma is held to 25 mV and the split
+       at STROBE to 150 mV, and sense_latch stays the 100 mV stress test.
+     - rows ``sense_offset``, ``sense_offset_ss_hot``, ``read_split``,
+       ``compact_split`` and ``sense_latch``.
+   * - E5
+     - Read access is no independent check of the model, whose read time
+       comes straight from the path run.
+     - serious
+     - The model is compared on the time from CLK fall to a 100 mV split,
+       t_word_line + v_sense c_bit_line / i_cell.
+     - model bench at every corner (row ``model_split``).

@@ -8,7 +8,7 @@ set_timing_derate -late 1.05
 # MACRO SIDE
 # MATCH and Q resolve late in the low phase, so only the capture flop sits behind them.
 set macro_inputs  [get_ports {match[*] q[*]}]
-set macro_outputs [get_ports {op_rd op_wr op_sr op_cp a[*] xsel[*] d[*] m[*]}]
+set macro_outputs [get_ports {op_rd op_wr op_sr op_cp a[*] xsel[*] d[*] m[*] rst_b}]
 set_input_delay 8.0 -clock clk [get_ports {match[*]}]
 set_input_delay 9.0 -clock clk [get_ports {q[*]}]
 # The macro's input latches close at the falling edge, so its inputs are timed

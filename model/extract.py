@@ -1,5 +1,4 @@
 """Parameters of the real-number macro model from block runs at one corner."""
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / 'benches'))
 from measure import MeasureError, first_crossing, read_raw, sample  # noqa: E402
-from stimulus import sources  # noqa: E402
+from stimulus import clock, sources  # noqa: E402
 
 BITS = 8
 WORDS = 16
@@ -17,10 +16,11 @@ ROW_WORD = 0xDA        # misses the key 0x5A in bit 7 only, as word 15 of the se
 KEY = 0x5A
 CHARGE = 20e-6         # test current of the capacitance runs, A
 MATCH_LOAD = 10e-15    # controller input and wire on MATCH, as in the macro benches
+ONSET_DROP = 0.02      # fall below its peak that marks the stack onset of a match line, V
 
-# Cycles of the path run: a read of word 0, a search, and a compact of word 0
-# onto itself, which raises DW.
-PATH_CYCLES = [('read', 0), ('search', KEY, 0x00), ('compact', 0, 0)]
+# Cycles of the path run: a read of word 0, a search, the same search with
+# every column masked, and a compact of word 0 onto itself, which raises DW.
+PATH_CYCLES = [('read', 0), ('search', KEY, 0x00), ('search', KEY, 0xFF), ('compact', 0, 0)]
 
 def step():
     """The test current, off in the DC sweeps and on from 0.1 ns."""
@@ -148,25 +148,32 @@ def load_parameters(folder):
 
 
 # PATH RUN
-# carm_timing and carm_replica with their wire loads, the decoder of word 0,
-# the eight column drivers on lumped lines, one read cell and sense in column
-# 7, and word 15 as a real row with its match sense.
+# carm_timing and carm_replica with their wire loads, the decoder with all 16
+# word-line drivers, the eight column drivers on lumped lines, one read cell
+# and sense in column 7, and word 15 as a real row among all 16 match senses.
 def path_deck(header, netlist, wires, loads):
     lines = ['model block runs: timing, column drivers, one row and one read cell',
              f'.include {header}', f'.include {netlist}', f'.include {ROOT}/spice/carm_macro_loads.sp',
              '.option num_threads=1 klu',
              '.param tclk=10n t0=1n tin=0.3n tedge=100p',
-             'vsupply vdd 0 {vdd}', 'vlow low 0 0',
-             'vclock s_clk 0 pulse({vdd} 0 {t0+tclk/2} 50p 50p {tclk/2-50p} {tclk})', 'rclock s_clk clk 500']
-    lines += sources(PATH_CYCLES)
-    lines += ['xtiming clk op_rd op_wr op_sr op_cp rwl_low rbl_ready inlat rpch_b pch_b gnd_bl pchml_b flagen sen',
+             'vsupply vdd 0 {vdd}', 'vlow low 0 0']
+    lines += clock(PATH_CYCLES) + sources(PATH_CYCLES)
+    lines += ['xtiming clk op_rd op_wr op_sr op_cp rst_b rwl_low rbl_ready inlat rpch_b pch_b gnd_bl pchml_b flagen sen',
               '+ wlen sae strobe wde selwb dw vdd 0 carm_timing',
-              'xreplica wlen rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica',
+              'xreplica wlen dw rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica',
               'xloads rwl rbl pch_b gnd_bl sen wde selwb sae strobe wlen dw inlat pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 0',
-              '+ carm_macro_loads',
-              'xpredec a0 a1 a2 a3 inlat pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 carm_predec',
+              '+ carm_macro_loads']
+
+    # DECODE
+    # The 15 idle word-line drivers give WLEN, DW and INLAT the load of the
+    # macro. PA1 and PB1 stay low in every cycle here, so their extra load is
+    # harmless.
+    lines += ['xpredec a0 a1 a2 a3 inlat pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 carm_predec',
               'xwldrv0 pa0 pb0 xsel0 wlen dw inlat wl0 vdd 0 carm_wldrv',
               f'cwl0 wl0 0 {loads["c_word_line"] * 7 / 8:.4g}']
+    lines += [f'xwldrv_idle{k} pa1 pb1 low wlen dw inlat wl_idle{k} vdd 0 carm_wldrv' for k in range(1, WORDS)]
+
+    # COLUMNS
     for bit in range(BITS):
         # the lumped line stands for the cells that are not drawn here
         share = (WORDS - (2 if bit == BITS - 1 else 1)) / WORDS
@@ -178,11 +185,30 @@ def path_deck(header, netlist, wires, loads):
         lines.append(ic(f'xrow{bit}', (ROW_WORD >> bit) & 1))
     lines += ['xread bl7 blb7 wl0 vdd vdd 0 carm_cell', ic('xread', 1),
               'xsense bl7 blb7 sae strobe q7 wback7 vdd 0 carm_sense', 'cq7 q7 0 10f',
-              '.ic v(xsense.held)=0 v(xsense.held_b)={vdd}',
-              'xmlsense ml pchml_b flagen match vdd 0 carm_mlsense',
-              f'cml_wire ml 0 {wires["ml_ff"]:.4g}f', f'cmatch match 0 {MATCH_LOAD:.4g}',
-              '.ic v(ml)=0 v(match)=0']
-    saved = ['v(vdd)', 'v(clk)', 'v(sen)', 'v(wl0)', 'v(strobe)', 'v(q7)', 'v(dw)', 'v(ml)', 'v(match)']
+              '.ic v(xsense.held)=0 v(xsense.held_b)={vdd}']
+
+    # MATCH LINES
+    # Word 15's line and sense, and the other 15 senses on match lines of the
+    # measured capacitance, so that PCHML_B and FLAGEN carry the load of the
+    # macro.
+    lines += ['xmlsense ml pchml_b flagen match vdd 0 carm_mlsense',
+              f'cmatch match 0 {MATCH_LOAD:.4g}', '.ic v(ml)=0 v(match)=0']
+    for k in range(1, WORDS):
+        lines += [f'xmlsense_idle{k} idle_ml{k} pchml_b flagen idle_match{k} vdd 0 carm_mlsense',
+                  f'cidle_ml{k} idle_ml{k} 0 {loads["c_match_line"]:.4g}', f'.ic v(idle_ml{k})=0']
+
+    # The extracted wire couples the match line to the search lines and to
+    # PCHML_B and FLAGEN, whose edges kick it, so those parts go to the same
+    # nets here and only the rest to ground.
+    coupled = wires.get('ml_coupling_ff', {})
+    for net, value in sorted(coupled.items()):
+        lines.append(f'cml_{net} ml {net} {value:.4g}f')
+    lines.append(f'cml_wire ml 0 {wires["ml_ff"] - sum(coupled.values()):.4g}f')
+    for net in ('pchml_b', 'flagen'):
+        lines.append(f'c{net}_wire {net} 0 {wires[f"{net}_ff"] - coupled.get(net, 0.0):.4g}f')
+
+    saved = ['v(vdd)', 'v(clk)', 'v(sen)', 'v(wl0)', 'v(strobe)', 'v(q7)', 'v(dw)', 'v(ml)', 'v(match)',
+             'v(pchml_b)', 'v(flagen)']
     saved += [f'v({line}{bit})' for bit in range(BITS) for line in ('bl', 'blb')]
     stop = 1e-9 + len(PATH_CYCLES) * 10e-9 + 0.5e-9
     lines += ['.control', 'set num_threads=1', 'save ' + ' '.join(saved), f'tran 20p {stop:.4g}',
@@ -204,7 +230,7 @@ def path_parameters(waves, loads):
 
     falls = [crossing('v(clk)', -1, 1e-9 + k * 10e-9) for k in range(len(PATH_CYCLES))]
     rises = [crossing('v(clk)', +1, 1e-9 + k * 10e-9 + 1e-9) for k in range(len(PATH_CYCLES))]
-    read, search, compact = falls
+    read, search, masked, compact = falls
 
     # read
     word_line = crossing('v(wl0)', +1, read)
@@ -223,28 +249,46 @@ def path_parameters(waves, loads):
     latest = max(lines)
     figures['t_search_line'] = latest - enable
 
-    # match line of the row: trip, flag and the stack onset behind the lines
+    # match line of the row: stack onset, trip and flag
     trip = crossing('v(ml)', -1, search, level=loads['v_trip'])
+    onset, top, peak = stack_onset(time, waves['v(ml)'], search, trip)
+    figures['t_stack_on'] = onset - latest
     figures['t_flag'] = crossing('v(match)', -1, trip) - trip
     figures['t_flag_open'] = crossing('v(match)', +1, rises[0]) - rises[0]
-    # The model precharges to VDD, so the onset carries the line's own kick
-    # from the rising search lines as well.
-    figures['t_stack_on'] = trip - latest - discharge_time(supply, loads, 1)
+
+    # The masked search raises no search line, so its line shows the kick of
+    # the precharge release alone. It is read as long after the clock fall as
+    # the searched line's peak, since at the fast corners the release is still
+    # under way there. The rest of the peak comes from the eight search lines.
+    figures['v_kick_release'] = masked_kick(time, waves['v(ml)'], masked, rises[2], top - search, loads['v_trip'])
+    figures['v_kick_lines'] = peak - sample(time, waves['v(ml)'], search) - figures['v_kick_release']
+    figures['v_onset'] = ONSET_DROP
 
     figures['t_delayed_write'] = crossing('v(dw)', +1, compact) - compact
     return figures
 
 
-def discharge_time(start, loads, misses):
-    """Time for the model's match line to fall from start to v_trip, as the model integrates it."""
-    top, trip = start, loads['v_trip']
-    saturation = loads['v_stack_sat']
-    current = misses * loads['i_stack']
-    capacitance = loads['c_match_line']
-    if trip >= saturation:
-        return capacitance * (top - trip) / current
-    upper = capacitance * (top - saturation) / current if top > saturation else 0.0
-    return upper + capacitance * saturation / current * math.log(min(top, saturation) / trip)
+def stack_onset(time, line, start, trip, drop=ONSET_DROP):
+    """Time where a kicked match line has first fallen drop below its peak, the peak's time and level."""
+    inside = np.nonzero((time >= start) & (time <= trip))[0]
+    if inside.size < 2:
+        raise MeasureError('no match-line samples between the clock fall and the trip')
+    top = inside[np.argmax(line[inside])]
+    peak = float(line[top])
+    onset = first_crossing(time, line, peak - drop, -1, time[top], trip)
+    if onset is None:
+        raise MeasureError('the match line never falls from its peak before it trips')
+    return onset, float(time[top]), peak
+
+
+def masked_kick(time, line, start, stop, delay, trip):
+    """Rise of a match line above its precharged level, delay after the clock fall of a fully masked search."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or not 0 <= delay < stop - start:
+        raise MeasureError('no match-line samples in the masked search')
+    if line[inside].min() < trip:
+        raise MeasureError('the match line of a fully masked search falls to its trip level')
+    return sample(time, line, start + delay) - sample(time, line, start)
 
 
 def run(deck_text, name, folder):

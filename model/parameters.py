@@ -3,9 +3,9 @@ import json
 import math
 from pathlib import Path
 
-NAMES = ['vdd', 't_search_enable', 't_search_line', 't_stack_on', 'c_match_line', 'i_stack',
-         'v_stack_sat', 'v_trip', 't_flag', 't_flag_open', 't_word_line', 'i_cell', 'c_bit_line',
-         't_strobe', 't_sense', 't_delayed_write']
+NAMES = ['vdd', 't_search_enable', 't_search_line', 't_stack_on', 'v_kick_release', 'v_kick_lines',
+         'v_onset', 'c_match_line', 'i_stack', 'v_stack_sat', 'v_trip', 't_flag', 't_flag_open',
+         't_word_line', 'i_cell', 'c_bit_line', 't_strobe', 't_sense', 't_delayed_write']
 
 
 class ParameterError(Exception):

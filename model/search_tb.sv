@@ -1,4 +1,4 @@
-// Drives the macro model through the cycles of a macro bench and times each MATCH fall.
+// Drives the macro model through the cycles of a macro bench and times each MATCH fall and read split.
 `timescale 1ns/1ps
 
 module search_tb;
@@ -9,6 +9,7 @@ module search_tb;
 
   logic        clk = 1'b0;
   logic        op_rd = 0, op_wr = 0, op_sr = 0, op_cp = 0;
+  logic        rst_b = 1'b1;
   logic [3:0]  a = '0;
   logic [15:0] xsel = '0;
   logic [7:0]  d = '0, m = '0;
@@ -33,7 +34,7 @@ module search_tb;
     end
   end
 
-  // MATCH FALL TIMES
+  // MATCH FALL AND SPLIT TIMES
   int  cycle = -1;
   real fall_edge;
 
@@ -47,6 +48,10 @@ module search_tb;
       if (clk === 1'b0)
         $display("fall %0d %0d %.4f", cycle, w, $realtime - fall_edge);
   end
+
+  always @(posedge macro.split_sensed)
+    if (clk === 1'b0)
+      $display("split %0d %.4f", cycle, $realtime - fall_edge);
 
   // CYCLES
   // One line of the vector file a cycle: op_rd op_wr op_sr op_cp a xsel d m, in hex.

@@ -25,6 +25,7 @@ module sukmatch_ctrl (
   output logic [15:0] xsel,
   output logic [7:0]  d,
   output logic [7:0]  m,
+  output logic        rst_b,
   input  logic [7:0]  q,
   input  logic [15:0] match
 );
@@ -80,6 +81,11 @@ module sukmatch_ctrl (
   assign search_in_flight = (issued_stage == STAGE_SEARCH) || (issued_stage == STAGE_TOKEN) ||
                             (sensed_stage == STAGE_SEARCH) || (sensed_stage == STAGE_TOKEN);
   assign cmd_ready = !search_in_flight && (pending == 16'd0);
+
+  // MACRO RESET
+  // The macro's op latches are cleared by RST_B whether or not its clock runs, so
+  // the system reset passes straight through rather than through a flop.
+  assign rst_b = rst_n;
 
   // MACRO CAPTURE
   // Q and MATCH settle late in the low phase, so they land straight in a flop

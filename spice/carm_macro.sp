@@ -1,12 +1,12 @@
-.subckt carm_macro CLK OP_RD OP_WR OP_SR OP_CP A0 A1 A2 A3 XSEL0 XSEL1 XSEL2 XSEL3 XSEL4 XSEL5 XSEL6
+.subckt carm_macro CLK RST_B OP_RD OP_WR OP_SR OP_CP A0 A1 A2 A3 XSEL0 XSEL1 XSEL2 XSEL3 XSEL4 XSEL5 XSEL6
 + XSEL7 XSEL8 XSEL9 XSEL10 XSEL11 XSEL12 XSEL13 XSEL14 XSEL15 D0 D1 D2 D3 D4 D5 D6 D7 M0 M1 M2 M3 M4
 + M5 M6 M7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8
 + MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 VDD VSS
 
 * TIMING
-xtiming CLK OP_RD OP_WR OP_SR OP_CP RWL_LOW RBL_READY INLAT RPCH_B PCH_B GND_BL PCHML_B FLAGEN SEN
+xtiming CLK OP_RD OP_WR OP_SR OP_CP RST_B RWL_LOW RBL_READY INLAT RPCH_B PCH_B GND_BL PCHML_B FLAGEN SEN
 + WLEN SAE STROBE WDE SELWB DW VDD VSS carm_timing
-xreplica WLEN RPCH_B RWL_LOW RBL_READY RWL RBL VDD VSS carm_replica
+xreplica WLEN DW RPCH_B RWL_LOW RBL_READY RWL RBL VDD VSS carm_replica
 
 * DECODE
 xpredec A0 A1 A2 A3 INLAT PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD VSS carm_predec

@@ -2,6 +2,7 @@
 
 module carm_macro_beh (
   input  logic        clk,
+  input  logic        rst_b,
   input  logic        op_rd,
   input  logic        op_wr,
   input  logic        op_sr,
@@ -29,15 +30,17 @@ module carm_macro_beh (
   // latches open on precharged match lines.
   always @(posedge clk) begin
     #2;
-    if (op_sr === 1'b1)
+    if (op_sr === 1'b1 && rst_b === 1'b1)
       match = 16'hffff;
   end
 
   // EVALUATION
   // Inputs are taken at the clock fall, where the macro's input latches close.
   // Results settle within the low phase and hold until the next operation.
+  // A held RST_B clears the op latches, so the cycle is a NOP.
   always @(negedge clk) begin
-    case ({op_rd, op_wr, op_sr, op_cp})
+    if (rst_b !== 1'b1) ;
+    else case ({op_rd, op_wr, op_sr, op_cp})
       4'b0000: ;
       4'b1000: q <= #3 memory[a];
       4'b0100: memory[a] <= d;

@@ -4,7 +4,7 @@ module reset_test;
 
   import sukmatch_pkg::*;
 
-  localparam int OUTPUTS = 15;
+  localparam int OUTPUTS = 16;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -20,7 +20,7 @@ module reset_test;
   logic [7:0]  rsp_data;
   logic        rsp_last;
   logic [4:0]  count;
-  logic        op_rd, op_wr, op_sr, op_cp;
+  logic        op_rd, op_wr, op_sr, op_cp, rst_b;
   logic [3:0]  a;
   logic [15:0] xsel;
   logic [7:0]  d, m, q, model_q;
@@ -32,7 +32,7 @@ module reset_test;
   sukmatch_ctrl dut (.*);
 
   carm_macro_beh macro (
-    .clk, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q(model_q), .match(model_match)
+    .clk, .rst_b, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q(model_q), .match(model_match)
   );
 
   // The macro's outputs stay unknown until the model takes over.
@@ -44,7 +44,7 @@ module reset_test;
   logic               checking = 1'b0;
   string              names [OUTPUTS] = '{"cmd_ready", "rsp_valid", "rsp_kind", "rsp_addr", "rsp_data",
                                           "rsp_last", "count", "op_rd", "op_wr", "op_sr", "op_cp",
-                                          "a", "xsel", "d", "m"};
+                                          "a", "xsel", "d", "m", "rst_b"};
 
   always @(negedge clk) begin
     if (checking) begin
@@ -63,6 +63,7 @@ module reset_test;
       unknown[12] |= $isunknown(xsel);
       unknown[13] |= $isunknown(d);
       unknown[14] |= $isunknown(m);
+      unknown[15] |= $isunknown(rst_b);
     end
   end
 

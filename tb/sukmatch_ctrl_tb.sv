@@ -27,7 +27,7 @@ module sukmatch_ctrl_tb;
   logic [7:0]  rsp_data;
   logic        rsp_last;
   logic [4:0]  count;
-  logic        op_rd, op_wr, op_sr, op_cp;
+  logic        op_rd, op_wr, op_sr, op_cp, rst_b;
   logic [3:0]  a;
   logic [15:0] xsel;
   logic [7:0]  d, m, q;
@@ -38,7 +38,7 @@ module sukmatch_ctrl_tb;
   sukmatch_ctrl dut (.*);
 
   carm_macro_beh macro (
-    .clk, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q, .match
+    .clk, .rst_b, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q, .match
   );
 
   // REFERENCE MODEL
@@ -164,6 +164,10 @@ module sukmatch_ctrl_tb;
   // MACRO PORT MONITOR
   always @(posedge clk) begin
     logic [3:0] ops;
+    if (rst_b !== rst_n) begin
+      failures++;
+      $display("%0t: macro reset %b while the system reset is %b", $time, rst_b, rst_n);
+    end
     if (rst_n === 1'b1) begin
       ops = {op_rd, op_wr, op_sr, op_cp};
       trace.push_back(ops);

@@ -13,6 +13,7 @@ module system_top (
   output logic [15:0] xsel,
   output logic [7:0]  d,
   output logic [7:0]  m,
+  output logic        rst_b,
   output logic [7:0]  err,
   output logic        done
 );
@@ -48,7 +49,7 @@ module system_top (
     .clk, .rst_n,
     .cmd_valid, .cmd_ready, .cmd_op, .cmd_addr, .cmd_data, .cmd_mask,
     .rsp_valid, .rsp_kind, .rsp_addr, .rsp_data, .rsp_last, .count,
-    .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q, .match
+    .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .rst_b, .q, .match
   );
 
   // SCRIPT

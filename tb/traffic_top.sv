@@ -20,7 +20,7 @@ module traffic_top (
   output logic [4:0] count
 );
 
-  logic        op_rd, op_wr, op_sr, op_cp;
+  logic        op_rd, op_wr, op_sr, op_cp, rst_b;
   logic [3:0]  a;
   logic [15:0] xsel;
   logic [7:0]  d, m, q;
@@ -32,6 +32,6 @@ module traffic_top (
   // include that the runner writes; an empty one keeps the model's defaults.
   carm_macro_model #(
 `include "model_parameters.svh"
-  ) macro (.clk, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q, .match);
+  ) macro (.clk, .rst_b, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q, .match);
 
 endmodule

@@ -144,7 +144,7 @@ def test_cycles_chosen_from_the_cases():
     words, cycles, _ = load('search')
     assert figures.search_cycle(expected(words, cycles)) == (2, 0, 15)
     words, cycles, _ = load('read')
-    assert figures.read_cycle(expected(words, cycles)) == 1
+    assert figures.read_cycle(expected(words, cycles)) == 3
     words, cycles, _ = load('compact')
     assert figures.compact_cycle(words, cycles, expected(words, cycles)) == (0, 15, 14, 0x55)
 

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
 import check  # noqa: E402
-from measure import MeasureError, clock_edges, crossings, energy, first_crossing, read_raw  # noqa: E402
+from measure import MeasureError, clock_edges, crossings, energy, first_crossing, mean, read_raw  # noqa: E402
 
 SUPPLY = 1.8
 PERIOD = 10e-9
@@ -93,13 +93,26 @@ def test_garbled_raw_file_fails(tmp_path):
 
 
 # READ ACCESS
-def read_waves(delays):
-    """Two reads, 0x00 then 0xFF on bit 0 only; bit 0 rises delays[k] after the fall of cycle k."""
+def read_waves(delays, splits=(0.6, 0.6)):
+    """Two reads, 0x00 then 0x01; bit 0 rises delays after the fall of cycle 1.
+
+    STROBE rises 0.8 ns after each fall, and BLB3 has fallen by splits[k] there,
+    more than any other line.
+    """
     waves = {'time': TIME, 'v(clk)': clock(3), 'v(vddm)': np.full(TIME.size, SUPPLY)}
     fall1 = START + PERIOD + PERIOD / 2 + 25e-12
     waves['v(q0)'] = ramp([(0, 0), (fall1 + delays, 0), (fall1 + delays + 100e-12, SUPPLY)])
     for bit in range(1, 8):
         waves[f'v(q{bit})'] = np.zeros(TIME.size)
+    strobe, low = [(0, 0)], [(0, SUPPLY)]
+    for k, split in enumerate(splits):
+        fall = START + k * PERIOD + PERIOD / 2 + 25e-12
+        strobe += [(fall + 0.775e-9, 0), (fall + 0.825e-9, SUPPLY), (fall + 1.5e-9, SUPPLY), (fall + 1.55e-9, 0)]
+        low += [(fall, SUPPLY), (fall + 0.8e-9, SUPPLY - split), (fall + 2e-9, SUPPLY - split), (fall + 2.1e-9, SUPPLY)]
+    waves['v(xmacro.strobe)'] = ramp(strobe)
+    for bit in range(8):
+        waves[f'v(xmacro.bl{bit})'] = np.full(TIME.size, SUPPLY)
+        waves[f'v(xmacro.blb{bit})'] = ramp(low) if bit == 3 else np.full(TIME.size, SUPPLY - 1.0)
     return waves
 
 
@@ -110,6 +123,23 @@ def test_read_access_known_answer():
     figures = check.read_figures(run, cycles, answers, {})
     assert figures['errors'] == 0
     assert figures['access_ns'] == pytest.approx(1.05, abs=0.01)
+
+
+@pytest.mark.parametrize('splits', [(0.4, 0.9), (0.9, 0.4)])
+def test_read_split_is_the_least_in_either_order(splits):
+    cycles = [('read', 0), ('read', 1)]
+    answers = [{'kind': 'read', 'q': 0x00}, {'kind': 'read', 'q': 0x01}]
+    figures = check.read_figures(check.Run(read_waves(1.0e-9, splits), cycles), cycles, answers, {})
+    assert figures['split_min_v'] == pytest.approx(0.4, abs=0.005)
+
+
+def test_read_without_a_strobe_is_an_error():
+    cycles = [('read', 0), ('read', 1)]
+    answers = [{'kind': 'read', 'q': 0x00}, {'kind': 'read', 'q': 0x01}]
+    waves = read_waves(1.0e-9)
+    waves['v(xmacro.strobe)'] = np.zeros(TIME.size)
+    figures = check.read_figures(check.Run(waves, cycles), cycles, answers, {})
+    assert figures['errors'] == 2 and 'split_min_v' not in figures
 
 
 def test_read_access_swapped_edge_is_an_error():
@@ -193,17 +223,41 @@ def compact_waves(closing):
     # falls from 100% to 10% over 0.09 ns, ending at the rise plus closing
     waves['v(xmacro.wl0)'] = ramp([(0, 0), (fall + 1.5e-9, 0), (fall + 1.6e-9, SUPPLY),
                                    (rise + closing - 0.09e-9, SUPPLY), (rise + closing + 0.01e-9, 0)])
+    # PCH_B passes 0.9 VDD 0.46 ns after the rise; GND_BL stays low
+    waves['v(xmacro.pch_b)'] = ramp([(0, SUPPLY), (rise + 0.45e-9, SUPPLY), (rise + 0.55e-9, 0)])
+    waves['v(xmacro.gnd_bl)'] = np.zeros(TIME.size)
     return waves
 
 
 @pytest.mark.parametrize('closing', [0.3e-9, -0.2e-9])
-def test_compact_word_line_closing_known_answer(closing):
+def test_compact_word_line_guard_known_answer(closing):
     cycles = [('compact', 1, 0)]
     answers = [{'kind': 'compact', 'q': 0, 'memory': [0] * 16}]
     figures = check.compact_figures(check.Run(compact_waves(closing), cycles), cycles, answers, {})
     assert figures['errors'] == 0
-    assert figures['wlx_closed_ns'] == pytest.approx(-closing * 1e9, abs=0.005)
+    assert figures['wlx_guard_ns'] == pytest.approx(0.46 - closing * 1e9, abs=0.005)
     assert figures['d1_margin_ns'] > 0
+    assert figures['split_min_v'] == pytest.approx(SUPPLY, abs=0.01)
+
+
+def test_compact_guard_takes_the_first_line_to_move():
+    cycles = [('compact', 1, 0)]
+    answers = [{'kind': 'compact', 'q': 0, 'memory': [0] * 16}]
+    waves = compact_waves(0.1e-9)
+    rise = START + PERIOD + 25e-12
+    # GND_BL passes 0.1 VDD 0.3 ns after the rise, ahead of PCH_B
+    waves['v(xmacro.gnd_bl)'] = ramp([(0, 0), (rise + 0.25e-9, 0), (rise + 0.35e-9, SUPPLY * 0.2)])
+    figures = check.compact_figures(check.Run(waves, cycles), cycles, answers, {})
+    assert figures['wlx_guard_ns'] == pytest.approx(0.2, abs=0.005)
+
+
+def test_compact_guard_without_a_line_edge_is_an_error():
+    cycles = [('compact', 1, 0)]
+    answers = [{'kind': 'compact', 'q': 0, 'memory': [0] * 16}]
+    waves = compact_waves(0.3e-9)
+    waves['v(xmacro.pch_b)'] = np.full(TIME.size, SUPPLY)
+    figures = check.compact_figures(check.Run(waves, cycles), cycles, answers, {})
+    assert figures['errors'] == 1 and 'wlx_guard_ns' not in figures
 
 
 def test_compact_word_line_never_opened_is_an_error():
@@ -212,4 +266,63 @@ def test_compact_word_line_never_opened_is_an_error():
     waves = compact_waves(0.3e-9)
     waves['v(xmacro.wl0)'] = np.zeros(TIME.size)
     figures = check.compact_figures(check.Run(waves, cycles), cycles, answers, {})
-    assert figures['errors'] == 1 and 'wlx_closed_ns' not in figures
+    assert figures['errors'] == 1 and 'wlx_guard_ns' not in figures
+
+
+# POWER-UP
+def test_mean_of_a_step():
+    values = ramp([(0, 0), (10e-9, 0), (10.001e-9, 2.0)])
+    assert mean(TIME, values, 5e-9, 15e-9) == pytest.approx(1.0, abs=0.001)
+    with pytest.raises(MeasureError):
+        mean(TIME, values, 50e-9, 70e-9)
+
+
+def powerup_waves(held, idle):
+    """CLK low for 20 ns, then two cycles, then low; held and idle supply currents in A."""
+    rise = 21e-9
+    points = [(0, 0)]
+    for k in range(3):
+        start = rise + k * PERIOD
+        points += [(start, 0), (start + 50e-12, SUPPLY), (start + PERIOD / 2, SUPPLY), (start + PERIOD / 2 + 50e-12, 0)]
+    last_fall = rise + 2 * PERIOD + PERIOD / 2
+    current = ramp([(0, -held), (rise - 1e-9, -held), (rise - 0.9e-9, -1e-3), (last_fall + 0.5e-9, -1e-3),
+                    (last_fall + 0.6e-9, -idle)])
+    waves = {'time': TIME, 'v(clk)': ramp(points), 'v(vddm)': np.full(TIME.size, SUPPLY), 'i(vsupply)': current}
+    for bit in range(8):
+        waves[f'v(q{bit})'] = np.zeros(TIME.size)
+    for word in range(16):
+        waves[f'v(match{word})'] = np.full(TIME.size, SUPPLY if word == 3 else 0.0)
+        for bit in range(8):
+            waves[f'v(xmacro.xcore.xrow{word}_xcell{bit}_q)'] = np.zeros(TIME.size)
+    return waves
+
+
+@pytest.mark.parametrize('held, idle', [(1e-6, 2e-6), (4e-6, 2e-6)])
+def test_powerup_current_known_answer(held, idle):
+    cycles = [('write', 3, 0x00), ('search', 0x00, 0x00)]
+    answers = [{'kind': 'write', 'memory': [0xFF] * 16}, {'kind': 'search', 'match': [0] * 16, 'memory': [0xFF] * 16}]
+    answers[0]['memory'][3] = answers[1]['memory'][3] = 0x00
+    answers[1]['match'][3] = 1
+    run = check.Run(powerup_waves(held, idle), cycles)
+    figures = check.powerup_figures(run, cycles, answers)
+    assert figures['held_low_ua'] == pytest.approx(held * 1e6, rel=0.01)
+    assert figures['idle_ua'] == pytest.approx(idle * 1e6, rel=0.01)
+    assert figures['powerup_ratio'] == pytest.approx(held / idle, rel=0.02)
+    # only the written word is judged, and it is right
+    assert figures['powerup_errors'] == 0
+
+
+def test_powerup_wrong_written_word_counts():
+    cycles = [('write', 3, 0x01), ('search', 0x01, 0x00)]
+    answers = [{'kind': 'write', 'memory': [0] * 16}, {'kind': 'search', 'match': [0] * 16, 'memory': [0] * 16}]
+    answers[0]['memory'][3] = answers[1]['memory'][3] = 0x01
+    answers[1]['match'][3] = 1
+    figures = check.powerup_figures(check.Run(powerup_waves(1e-6, 1e-6), cycles), cycles, answers)
+    assert figures['powerup_errors'] == 1
+
+
+def test_powerup_without_idle_current_fails():
+    cycles = [('write', 3, 0x00), ('search', 0x00, 0x00)]
+    answers = [{'kind': 'write', 'memory': [0] * 16}, {'kind': 'search', 'match': [1] * 16, 'memory': [0] * 16}]
+    with pytest.raises(MeasureError):
+        check.powerup_figures(check.Run(powerup_waves(1e-6, 0.0), cycles), cycles, answers)

@@ -47,9 +47,35 @@ def test_expected_answers():
     WORDS + 'cycles = [["write", 0, 256]]\n',
     WORDS + 'cycles = [["read", 0], ["read", 1]]\nenergy = [1, 0]\n',
     WORDS + 'cycles = [["read", 0' + '\n',
+    WORDS + 'cycles = 3\n',
+    WORDS + 'cycles = [[["read"], 0]]\n',
+    WORDS + 'cycles = [[{kind = "read"}, 0]]\n',
+    WORDS + 'cycles = [["read", "3"]]\n',
+    WORDS + 'cycles = [["read", 3.0]]\n',
+    WORDS + 'cycles = [["read", true]]\n',
+    WORDS + 'cycles = [["write", "3", 0]]\n',
+    WORDS + 'cycles = [["write", 3.5, 0]]\n',
+    WORDS + 'cycles = [["compact", 1, "0"]]\n',
+    WORDS + 'cycles = [["compact", 1, 0.0]]\n',
+    WORDS + 'cycles = [["compact", 1, false]]\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1], ["read", 2]]\nhistory = [0, 1, 2]\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nhistory = [0]\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nhistory = 1\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nhistory = "01"\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nenergy = ["0", "1"]\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nenergy = [0.0, 1.0]\n',
+    WORDS + 'cycles = [["read", 0], ["read", 1]]\nenergy_masked = [false, true]\n',
 ])
 def test_garbled_case_fails(tmp_path, text):
     write_case(tmp_path, text)
+    with pytest.raises(scenarios.ScenarioError) as caught:
+        scenarios.load('case', tmp_path)
+    message = str(caught.value)
+    assert message.startswith(f'{tmp_path / "case.toml"}: ') and '\n' not in message
+
+
+def test_case_outside_utf8_fails(tmp_path):
+    (tmp_path / 'case.toml').write_bytes(b'words = [0xff]\n# \xff\n')
     with pytest.raises(scenarios.ScenarioError):
         scenarios.load('case', tmp_path)
 

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=RWLEN}
+C {ipin.sym} -500 0 0 0 {name=p9 lab=DW}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=RPCH_B}
 C {opin.sym} -300 60 0 0 {name=p3 lab=RWL_LOW}
 C {opin.sym} -300 90 0 0 {name=p4 lab=RBL_READY}
@@ -13,17 +14,17 @@ C {opin.sym} -300 150 0 0 {name=p6 lab=RBL}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=VSS}
 T {REPLICA WORD LINE} 560 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l1 lab=rwl_p}
 C {lab_pin.sym} 580 0 0 0 {name=l2 lab=RWLEN}
 C {lab_pin.sym} 620 30 0 0 {name=l3 lab=rwl_n}
 C {lab_pin.sym} 620 0 0 0 {name=l4 lab=VDD}
-T {same stack as the row gate} 720 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 90 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {as the row gate, input tied high} 720 80 0 0 0.2 0.2 {}
+T {WLEN half of the NOR: as the row gate} 720 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 90 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {DW half of the NOR in series: as the row gate, so RWL falls after the later of WLEN and DW} 720 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 60 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 580 90 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 620 120 0 0 {name=l7 lab=rwl_n}
+C {lab_pin.sym} 580 90 0 0 {name=l6 lab=DW}
+C {lab_pin.sym} 620 120 0 0 {name=l7 lab=rwl_p}
 C {lab_pin.sym} 620 90 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {2-stack as the row gate} 720 170 0 0 0.2 0.2 {}
@@ -417,3 +418,15 @@ C {lab_pin.sym} 1820 960 0 0 {name=l265 lab=RBL_READY}
 C {lab_pin.sym} 1780 990 0 0 {name=l266 lab=rbl_x}
 C {lab_pin.sym} 1820 1020 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 1820 990 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 180 0 0 {name=M68 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {DW branch, as the WLEN branch} 1520 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 150 0 0 {name=l269 lab=rwl_n}
+C {lab_pin.sym} 1380 180 0 0 {name=l270 lab=DW}
+C {lab_pin.sym} 1420 210 0 0 {name=l271 lab=rwl_dw_n}
+C {lab_pin.sym} 1420 180 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 270 0 0 {name=M69 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stands for the XSEL device of the row gate} 1520 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 240 0 0 {name=l273 lab=rwl_dw_n}
+C {lab_pin.sym} 1380 270 0 0 {name=l274 lab=VDD}
+C {lab_pin.sym} 1420 300 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 1420 270 0 0 {name=l276 lab=VSS}

@@ -1,5 +1,5 @@
 carm_macro pin capacitance of every input, block inputs only
-* Each macro input drives one block input: CLK and OP_* carm_timing, A[3:0]
+* Each macro input drives one block input: CLK, RST_B and OP_* carm_timing, A[3:0]
 * carm_predec, XSEL[w] one carm_wldrv, D[i] and M[i] one carm_prewr. The wire
 * between the pin and the block is not included. C = Im(I) / (2 pi f V) at
 * 10 MHz, with every input held low and then high, input latches open.
@@ -13,6 +13,7 @@ vinlat inlat 0 {vdd}
 vclk clk 0 dc {level*vdd} ac 1
 vop_rd op_rd 0 dc {level*vdd} ac 1
 vop_sr op_sr 0 dc {level*vdd} ac 1
+vrst_b rst_b 0 dc {level*vdd} ac 1
 va0 a0 0 dc {level*vdd} ac 1
 vxsel xsel 0 dc {level*vdd} ac 1
 vd d 0 dc {level*vdd} ac 1
@@ -22,9 +23,9 @@ vop_wr op_wr 0 0
 vop_cp op_cp 0 0
 
 * BLOCKS
-xtiming clk op_rd op_wr op_sr op_cp rwl_low rbl_ready tinlat rpch_b pch_b gnd_bl pchml_b flagen sen
+xtiming clk op_rd op_wr op_sr op_cp rst_b rwl_low rbl_ready tinlat rpch_b pch_b gnd_bl pchml_b flagen sen
 + wlen sae strobe wde selwb dw vdd 0 carm_timing
-xreplica wlen rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica
+xreplica wlen dw rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica
 crwl rwl 0 17f
 crbl rbl 0 45f
 ctinlat tinlat 0 80f
@@ -66,6 +67,7 @@ foreach state 0 1
   let c_clk = -imag(i(vclk))/(2*pi*f)*1e15
   let c_op = -imag(i(vop_rd))/(2*pi*f)*1e15
   let c_op_sr = -imag(i(vop_sr))/(2*pi*f)*1e15
+  let c_rst_b = -imag(i(vrst_b))/(2*pi*f)*1e15
   let c_a = -imag(i(va0))/(2*pi*f)*1e15
   let c_xsel = -imag(i(vxsel))/(2*pi*f)*1e15
   let c_d = -imag(i(vd))/(2*pi*f)*1e15
@@ -73,6 +75,7 @@ foreach state 0 1
   echo "clk_ff_$state = $&c_clk"
   echo "op_rd_ff_$state = $&c_op"
   echo "op_sr_ff_$state = $&c_op_sr"
+  echo "rst_b_ff_$state = $&c_rst_b"
   echo "a_ff_$state = $&c_a"
   echo "xsel_ff_$state = $&c_xsel"
   echo "d_ff_$state = $&c_d"

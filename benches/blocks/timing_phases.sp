@@ -16,8 +16,8 @@ rsr sr_src op_sr 1k
 rcp cp_src op_cp 1k
 rwr wr_src op_wr 1k
 
-xtiming clk op_rd op_wr op_sr op_cp rwl_low rbl_ready inlat rpch_b pch_b gnd_bl pchml_b flagen sen wlen sae strobe wde selwb dw vdd 0 carm_timing
-xreplica wlen rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica
+xtiming clk op_rd op_wr op_sr op_cp vdd rwl_low rbl_ready inlat rpch_b pch_b gnd_bl pchml_b flagen sen wlen sae strobe wde selwb dw vdd 0 carm_timing
+xreplica wlen dw rpch_b rwl_low rbl_ready rwl rbl vdd 0 carm_replica
 
 * WIRE AND GATE LOADS
 crwl rwl 0 17f

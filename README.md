@@ -4,10 +4,29 @@ sukmatch is a 16-word by 8-bit content-addressable and reentrant memory (CARM) h
 
 The design carries the published 5 V CARM architecture ("A Study on the Design of Content Addressable and Reentrant Memory (CARM)", Korea University, 1991, translated from Korean; sections II.1 memory cell and II.8 reentrant operation) to 1.8 V. The changes are a 10 ns cycle with precharge in the high phase and evaluation in the low phase, shared bit and search lines with a guarded hand-over between phases, a replica bit line instead of a fixed delay for the delayed write, and priority resolution moved into the controller.
 
+## Tools
+
+The runs recorded here used the tools below, as installed on the build machine. `.ci/run` checks that each is on the PATH and installs the Python packages of `requirements.txt` itself.
+
+| tool | version | used for |
+|---|---|---|
+| signoff | 1.6c | sign-off: the project's checks, installed on the build machine (`signoff help`) |
+| ngspice | 45 | every circuit bench |
+| xschem | 3.4.7 | leaf-cell netlists, with the kit's xschemrc |
+| KLayout | 0.30.8, Python module 0.30.12 | layout scripts and DRC; `make all` runs `layout/carm_core.py` with `$(PYTHON_EXE)`, which must import `klayout.db` |
+| Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS, through signoff |
+| Icarus Verilog | 13.0 | logic bench, reset test, co-simulation, model |
+| Verilator, Yosys | 5.046, 0.69 | lint and synthesis check of the controller |
+| OpenROAD and OpenROAD-flow-scripts | 26Q2, in `$FLOW_HOME` | the controller's flow |
+| Python | 3.11, with numpy, pytest and cocotb 2.1.0 | measurements, model parameters, traffic |
+| sky130A | under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
+
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+
 ## Block diagram
 
 ```
-                 CLK  OP_RD OP_WR OP_SR OP_CP
+             CLK RST_B  OP_RD OP_WR OP_SR OP_CP
                   |        |
           +-------v--------v------+      +--------------+
           | carm_timing           |<---->| carm_replica |  replica word line (P start)
@@ -34,8 +53,8 @@ The design carries the published 5 V CARM architecture ("A Study on the Design o
 | carm_sense | two NMOS-input current-mirror preamplifiers, a latch on their outputs strobed at D1, SR hold latch, Q and write-back drivers |
 | carm_predec | address latches, two 2-to-4 predecoders |
 | carm_wldrv | XSEL latch, WL = WLEN·DEC + DW·XSEL, driver |
-| carm_replica | replica word line and bit line with their detectors |
-| carm_timing | op latches, phase gating of CLK, enables, D2 chain |
+| carm_replica | replica word line, which falls after the later of WLEN and DW, and replica bit line, with their detectors |
+| carm_timing | op latches cleared by RST_B, phase gating of CLK, enables, D2 chain |
 
 Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core is drawn, and every macro bench simulates its capacitance-only extraction. The levels that are not drawn carry estimated wire loads (`spice/carm_macro_loads.sp`).
 
@@ -52,9 +71,12 @@ The controller is `rtl/sukmatch_ctrl.sv`, with its command and response codes in
 
 The controller launches each operation on the rising edge of CLK, and the macro latches its inputs until the falling edge. The falling edge starts E, so search time and read access are measured from CLK fall: search time to the falling 50% crossing of MATCH of a word that misses in one bit, read access to the slowest Q bit at 50%. MATCH and Q are captured on the next rising edge, the sense instant.
 
+At power-up the op latches can hold any state, and with CLK low they stay closed. RST_B, held low by the system reset while the supply ramps, clears them whether or not the clock runs, so no word line, driver or search line is enabled until the first P after its release loads an operation. The read bench powers the macro up this way with CLK held low for 20 ns and every op latch and XSEL latch set, and holds the supply current there to at most twice that of the idle macro (row powerup_current).
+
 | carm_macro pin | dir | function |
 |---|---|---|
 | CLK | in | 100 MHz clock, 50% duty |
+| RST_B | in | reset, active low, asynchronous: clears the op latches, so the macro is idle whatever it powered up with; driven by the controller from the system reset |
 | OP_RD, OP_WR, OP_SR, OP_CP | in | one-hot operation, latched in P |
 | A[3:0] | in | word address (READ, WRITE, the source N-1 of COMPACT) |
 | XSEL[15:0] | in | one-hot target X of COMPACT |
@@ -136,3 +158,16 @@ The last whole CI run (commit 1c1b956) took 165.6 CPU minutes (9717 s user and 2
 Each run is one thread, so its time is about its CPU time. The whole run is within the budget of about 200 CPU minutes that CI aims at. The two runs before it went over: 202.7 CPU minutes on 4ab08c1 and 215 on fee5b27, when the system bench capped its time step at 25 ps and took 928 to 990 s a corner. Its step is now left to the truncation-error control up to 250 ps (doc/design_notes.md, CI run time). Single runs take 5 to 30% more CPU than when fewer run at once, so the figure moves with what shares the cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
 
 The mismatch benches (sense, snm, write) take about two seconds a sample, and the core bench about 40 s a corner. The three faults of `signoff/sukmatch.toml` rerun the model bench, the sense bench and the logic bench at every corner.
+
+### CPU budget of the power-up, offset and model changes
+
+Before the power-up case, the offset sweeps and the model's comparisons were added, each was budgeted from single runs on the working tree, with the whole run of 1c1b956 as the base:
+
+| bench | change | runs in CI | CPU a run before, s | CPU a run after, s (run) | CPU minutes added |
+|---|---|---|---|---|---|
+| read | power-up hold of 20 ns, two writes, a search and an idle window | 5 | 197 (sf_cold, slowest) | 223 (tt), 196 (fs_hot), 194 (sf_cold) | about 1 |
+| sense | two DC sweeps a sample for the offset | 180 samples, and 150 more for its fault | about 1.3 | 1.9 (tt, one sample) | about 3.5 |
+| model | masked search of four miss counts, a read cycle, all sixteen word-line drivers and match senses in the path run | 10 (5 corners and the fault) | 132 (ss_cold, slowest) | 133 (tt) | under 5 |
+| compact | two saved lines more | 10 | 311 | 204 (fs_hot), 192 (ss_cold) | none |
+
+That puts the whole run at about 175 CPU minutes, against the budget of 200.

@@ -7,7 +7,7 @@ These notes are for an integrator. Every figure names the run that made it. Wher
 ## Block diagram
 
 ```
-                 CLK  OP_RD OP_WR OP_SR OP_CP
+             CLK RST_B  OP_RD OP_WR OP_SR OP_CP
                   |        |
           +-------v--------v------+      +--------------+
           | carm_timing           |<---->| carm_replica |  replica word line (P start)
@@ -36,8 +36,9 @@ Pin loads are the block inputs that each pin drives, with its input latch open, 
 
 | pin | dir | function | load, fF (low / high) |
 |---|---|---|---|
-| CLK | in | 100 MHz clock, 50% duty, through 500 Ohm in the benches | 3.36 / 3.07 |
-| OP_RD, OP_WR, OP_SR, OP_CP | in | one-hot operation | 0.92 / 0.89 |
+| CLK | in | 100 MHz clock, 50% duty, through 500 Ohm in the benches | 3.39 / 3.07 |
+| RST_B | in | reset, active low and asynchronous: clears the op latches; held low by the system reset at power-up | 7.38 / 7.40 |
+| OP_RD, OP_WR, OP_SR, OP_CP | in | one-hot operation | 0.90 / 0.89 |
 | A[3:0] | in | word address (READ, WRITE, the source N-1 of COMPACT) | 5.50 / 5.79 |
 | XSEL[15:0] | in | one-hot target X of COMPACT | 5.85 / 5.71 |
 | D[7:0] | in | write data or search key | 8.32 / 7.72 |
@@ -87,6 +88,12 @@ COMPACT WL(N-1) ______________________________/''''''''''''''''''''''\__
 | DW, D2 (t_delayed_write) | 1.45 | 2.20 (ss_cold) |
 
 WL(X) of a compact closes after the next rising edge (0.56 ns after it at tt, compact bench). P starts only when the replica word line is low, so the lines are not grounded under an open word line.
+
+### Power-up and reset
+
+The op latches of carm_timing are closed while CLK is low, so a macro that powers up with a stopped or gated clock may hold several operations, with word lines open against the write drivers. RST_B clears the four op latches whether or not the clock runs, and every word line, driver, search line and sense enable is gated by a latched operation, so the macro is idle while RST_B is low and after its release until the first P loads an operation. The other input latches (A, XSEL, D, M) are not reset; the first P loads them. sukmatch_ctrl drives RST_B straight from its rst_n, not through a flop, so the system reset reaches the macro before the clock runs. The array's contents are unknown after power-up, and a word must be written before it is read or searched, which the controller's N = 0 after reset already ensures.
+
+The read bench powers the macro up with CLK held low for 20 ns, every op latch and XSEL latch set (the worst latched state) and RST_B asserted, releases RST_B 1 ns before the first rising edge, and then writes, reads and searches. The rows powerup_current (the supply current held low against the idle macro's, at most 2) and powerup_cycles (errors after the hold, 0) hold at every corner. With RST_B held high instead, the same case draws 112 uA at tt, 166 times the idle macro (one run at tt on a copy of the read bench).
 
 ### Setup and hold
 

@@ -67,14 +67,58 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Search after extraction.** The one-bit-miss search from the line drivers to MATCH takes 0.42 ns on the schematic core, which has no wire load, and 0.61 ns on the extraction (core bench, tt). In the macro the search time is 1.02 ns at tt and 1.60 ns at ss_cold, against 0.85 and 1.33 ns with the schematic core (search bench, 2026-12-23). One extracted search run at ss_cold took 321 s of CPU and 2.4 GB, which was checked before the core's layout key was committed.
 - **Energy after extraction.** The search bench gives 5.74 pJ a search at tt on the extracted core, 4.4% under the limit, and 4.92 pJ with four columns masked. The energy bench splits it as carm_core 2.70 pJ, carm_prewr 1.78 pJ, carm_timing 1.17 pJ and the rest 0.09 pJ (energy bench, extracted core, tt, 2026-12-23). Against the schematic core, extraction added 0.65 pJ in the match lines, 0.42 pJ in the bit lines and 0.20 pJ in PCHML_B and FLAGEN, which run through the core.
 
+## Power-up and the word-line hand-over
+
+- **Power-up with the clock low.** Every input latch is open only while CLK is high, so a supply that comes up with CLK low (a stopped or gated clock) leaves the op and XSEL latches in any state. With every operation latched and XSEL all ones, WLEN, SEN, WDE and DW are all high, every word line is open against the write drivers, and the supply drew 112 uA for as long as CLK stayed low, 166 times the idle macro (a copy of the read bench at tt with RST_B held high, current averaged from 15 to 19.8 ns). We chose a reset pin, RST_B, which the controller drives straight from the system reset, because a system reset is held while the supply ramps whether or not the clock runs. Drives that end themselves would have changed the timing of WLEN, DW and WDE in every cycle, and a power-on-reset circuit would have been a self-biased block with its own start-up row. RST_B clears only the four op latches of carm_timing. The XSEL, address, data and mask latches are left as they are, because every drive that reaches a line (WLEN, DW, WDE, SEN, GND_BL, PCH_B, SAE and STROBE) is gated by a latched operation, and the first P after the reset loads them from the controller's NOP.
+- **A reset through the keeper.** The first reset turned the output inverter of each op latch into a NOR with the reset. It cleared rd in 0.1 ns, but the inverted node that the decode gates read (rd_b) followed only through the latch's weak keeper, so WLEN stayed high for about 1 ns at tt and the supply drew 2 to 3 mA meanwhile. The reset now opens a foot under both pull-down stacks of the latch and pulls the inverted node up with a PMOS, so it clears rd_b in about 0.15 ns with no fight, and WLEN, DW and WDE are low 0.5 ns after the power-up state (short read run at tt).
+- **Stored words lost at power-up.** The first power-up case preloaded the words and read them after the 20 ns hold, and read 36 wrong bits at tt. In the power-up state every word line is open against the write drivers until RST_B has cleared it, so any word can be written in that first nanosecond, as in silicon, where the array powers up with unknown contents anyway. The case now writes the words it reads and searches after the hold, and the checks judge only those words.
+- **Operating point with the clock low.** With CLK low every latch of the macro is closed and the bit and match lines float, so the operating point took 47 s of CPU at tt under dynamic gmin stepping. The power-up case gives every latch a state and the floating lines a level by .ic, which brought it to 29 s.
+- **Power-up case.** The read bench holds CLK low for 20 ns with every op latch and XSEL latch set and RST_B asserted, releases RST_B 1 ns before the first rising edge, writes two words, reads them three times and searches, and stops the clock low behind a NOP. It prints the supply current averaged over the 5 ns before RST_B is released (held_low_ua), over 5 ns with the clock stopped after the NOP (idle_ua), their ratio and the errors of the cycles after the hold. At tt they are 0.42 and 0.68 uA, a ratio of 0.62, and 0 errors (read bench at tt on the working tree).
+- **WL(X) hand-over.** P waits for the replica word line, which followed WLEN alone, while WL(X) follows DW and closes later than WL(N-1). The first stage of the replica word-line driver is now a NOR of WLEN and DW built as the row gate of carm_wldrv with its address and XSEL inputs tied high, so the replica line falls after the later of the two. The compact bench prints the time from WL(X) below 0.1 VDD to the first of GND_BL rising or PCH_B falling by 0.1 VDD in the next P (wlx_guard_ns): 0.431 ns at tt, 0.638 ns at ss_cold and 0.545 ns at fs_hot (compact bench on the working tree). At 200 MHz the next P now waits for WL(X) as well, and the stretch row compact_200mhz gives 20 wrong bits at fs_hot against 12 before, and 38 at ss_cold as before.
+- **Match precharge against the search lines.** PCHML_B reaches 50% at about the time that the latest search line does (0.600 against 0.602 ns after CLK fall at tt, path run of the model bench), so a missing word's stacks draw against the match precharge device for the first 0.14 ns of the search-line rise. The search rows hold with it, and it costs energy each search. It was left as it is here.
+
+## Read split and sense offset
+
+- **Offset measurement.** The sense deck finds the input-referred offset of each mismatch sample from two DC sweeps ahead of its transient. First it sweeps BLB through BL at VDD with SAE on and STROBE off, both preamplifier outputs held at half the supply through 1 Ohm, and takes the split at which the two preamplifiers drive equal currents into them. Then it turns STROBE on, which switches the preamplifier tails off, forces OUT - OUTB from a source and takes the difference at which that source carries no current, the latch's metastable point. The latch's balance is referred to the lines through the preamplifier's gain at the strobe, (split_one + split_zero) / (line_one + line_zero) from the two reads of the same run. So the latch is covered by its own DC balance and the gain with which the preamplifier meets it, and the dynamic behaviour of the latch (kickback, the strobe edge, regeneration time) stays with the 100 mV sense_latch row.
+- **A balance with free outputs.** The first preamplifier sweep left both outputs free. Each current-mirror output then rails on its own side of its amplifier's offset, the difference of the two outputs stays near zero between the two offsets, and the balance falls anywhere between them: 30.9 mV sigma at sf_cold against 11 mV from the asymmetry of the transient's two splits (sense bench at sf_cold, 30 samples). With both outputs held at half the supply, where the latch trips, the balance is the point of equal current, 13.1 mV sigma there.
+- **Offset figures.** Sigma of the input-referred offset over 30 samples: 14.6 mV at tt, 12.6 mV at ss_cold, 21.5 mV at ff_hot, 19.6 mV at sf_cold, 12.1 mV at fs_hot and 13.1 mV at ss, 1.62 V, 85 C (sense bench on the working tree, schematic sense stage). At ff_hot the preamplifier's own sigma is 19.9 mV and the latch's 35.9 mV before its gain of 6.7. The preamplifier part is larger in DC than in the sense window, where each output starts at VDD with its mirror device in triode, so the transient's split asymmetry gives 5.7 mV sigma at ff_hot. The row holds the DC figure.
+- **Split at STROBE.** The read and compact benches print the smallest bit-line split at the STROBE edge over the bits of every read and every compact: 1.447 and 1.449 V at tt, 1.108 and 1.111 V at fs_hot, 1.452 V (read) at sf_cold and 1.382 V (compact) at ss_cold (read and compact benches on the working tree), against the 150 mV that is 6 sigma of 25 mV.
+
 ## Model
 
 - **Structure.** carm_macro_model (model/carm_macro_model.sv) keeps the pins of carm_macro. A search's match line is a real voltage precharged to VDD and integrated in 5 ps steps, dV/dt = -n·i(V)/C, with i(V) the stack current in saturation and falling linearly below v_stack_sat. It starts t_search_enable + t_search_line + t_stack_on after CLK falls, and MATCH falls t_flag after the line passes v_trip. A read's split grows at i_cell over c_bit_line from the word line and is latched at D1, and a split short of the 100 mV that the sense_latch row holds reads as unknown. The delayed write copies the sensed word into X at D2.
-- **Block runs.** The model bench (benches/model.py, model/extract.py) runs two decks through the corner's header and netlist. The first charges a bit line, a match line and a word line from 20 uA with everything on them idle (C = I dt / dV over the middle of the swing), and sweeps the stack current against the match-line level, the open flag against the match-line level, and one cell's read current. The cells are the carm_cell schematic, with the extracted core's wire on each line read from the extraction (16.5 fF on BL7, 9.8 fF on row 15's match line, 12.6 fF on WL0). The second runs carm_timing, carm_replica, the decoder of word 0, the eight column drivers on lumped lines, one read cell with its sense stage and word 15 as a real row with its match sense, through a read, a search and a compact.
-- **Stack onset.** A first version started the stack current at the search line's 50% point and precharged to VDD. The path run shows the line kicked above VDD by the rising search lines and the stack still turning on, so t_stack_on is taken from it as the trip time less the line's 50% time less the model's own discharge from VDD. It is 0.047 ns at tt and 0.14 ns at ss_cold (model bench).
+- **Block runs.** The model bench (benches/model.py, model/extract.py) runs two decks through the corner's header and netlist. The first charges a bit line, a match line and a word line from 20 uA with everything on them idle (C = I dt / dV over the middle of the swing), and sweeps the stack current against the match-line level, the open flag against the match-line level, and one cell's read current. The cells are the carm_cell schematic, with the extracted core's wire on each line read from the extraction (16.5 fF on BL7, 9.8 fF on row 15's match line, 12.6 fF on WL0). The second, the path run, runs carm_timing, carm_replica, the decoder with all sixteen word-line drivers, the eight column drivers on lumped lines, one read cell with its sense stage, and word 15 as a real row among all sixteen match senses, through a read, a search, the same search with every column masked, and a compact. The extracted wire of row 15's match line goes partly to the search lines, PCHML_B and FLAGEN, as it couples in the core, and the rest to ground.
+- **No parameter from a compared figure.** The first model took t_stack_on as the path run's trip time less the search line's 50% time less the model's own discharge, and t_flag as MATCH less the trip, so its one-bit miss equalled the path run's MATCH time whatever c_match_line and i_stack were, and a model with twice the match-line capacitance still agreed. Every parameter is now a measurement of its own quantity, and the match line's discharge comes from c_match_line and i(V) alone. Doubling c_match_line now moves the one-bit miss from 1.01 to 1.19 ns at tt.
+
+  | parameter | measurement |
+  |---|---|
+  | c_bit_line, c_match_line, c_word_line | load run: C = I dt / dV from a 20 uA charge over the middle of the swing (0.45 to 0.95 VDD for the match line) |
+  | i_stack, v_stack_sat | load run: one mismatched stack's current at VDD on a ramped match line, and that current over its conductance at 0.1 V |
+  | i_cell | load run: one cell's read current into a bit line at VDD, at 1 ns |
+  | v_trip | load run: match-line level where the open flag's MATCH crosses VDD/2, DC sweep |
+  | t_search_enable | path run: CLK fall to SEN at 50% |
+  | t_search_line | path run: SEN to the latest of the eight rising search lines at 50% |
+  | t_stack_on | path run: latest search line at 50% to word 15's match line 20 mV below its peak in that evaluation |
+  | v_kick_release | path run, fully masked search: rise of the match line above its precharge level from the release of the precharge, read as long after CLK fall as the searched line's peak |
+  | v_kick_lines | path run: the searched line's peak less its precharge level less v_kick_release, the rise from eight rising search lines, scaled in the model by the share of unmasked columns |
+  | v_onset | a definition: the 20 mV fall below the peak that marks the onset |
+  | t_flag | path run: match line at v_trip to MATCH at 50%, one-bit miss |
+  | t_flag_open | path run: CLK rise to MATCH high in a search's P |
+  | t_word_line, t_strobe, t_sense, t_delayed_write | path run: CLK fall to WL0 at 50%, to STROBE at 50%, STROBE to Q7 at 50%, CLK fall to DW at 50% |
+
+- **Word line of the path run.** The first path run drove one word-line driver from WLEN, and its word line reached 50% 0.398 ns after CLK fall at tt against 0.478 ns for WL15 in the macro, where WLEN drives sixteen, so the read split came out 20.7% early. The path run now carries all sixteen drivers on WLEN, DW and INLAT and all sixteen match senses on PCHML_B and FLAGEN, which took t_word_line to 0.476 ns. A first form of the idle drivers and senses as one instance each with m=15 gave the same parameters within 0.3 ps in 31 s of CPU against 65 s, but m on a subcircuit of our own can be dropped silently by ngspice, so each is its own instance.
 - **Precharge missed.** The first model precharged its match lines at the rising edge when OP_SR was high. The controller and the benches change OP_SR after the edge, through the macro's open input latch, so the first search of the model bench left every line at 0 V and every flag low. The model now looks at OP_SR when the flags open, t_flag_open after the edge.
 - **Icarus and $countones.** The first model counted every line's mismatches as about four, whatever the key. Icarus 13 sized the expression inside `$countones((word ^ key) & ~mask)` to the int of the function's return, so the inverted mask set 24 more bits. The difference is now formed in a byte first, and the model bench checks that a full match never falls.
-- **Agreement.** The model's search time against the short macro search of the same bench (one cycle, the key 0x5A with word 15 missing bit 7), extracted core: 1.016 against 1.023 ns at tt, 0.758 against 0.763 at ff_hot and 1.318 against 1.329 at sf_cold, each under 1% (model bench at each corner on the working tree that became c2a466c, with a quiet cycle ahead of the search). With an earlier case of two searches the figure was 0.79% at ss_cold and 1.6% at fs_hot. The whole CI run on fee5b27 gives 0.82, 0.82, 0.70, 0.85 and 1.79% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+- **Agreement.** Before the parameters were measured as their own quantities, the model's one-bit miss agreed with the macro within 1.8% at every corner by construction (whole CI run on fee5b27). The bench's one search cycle now masks four bits (key 0x5A, mask 0x0F) over words that miss in one (word 15, bit 7), two and four unmasked bits and a word that differs only in masked bits, and one read of word 15 follows. Model against transistors, ns, with the difference (model bench at each corner on the working tree, extracted core):
+
+  | comparison | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+  |---|---|---|---|---|---|
+  | one-bit miss (agreement) | 1.010 / 1.013, 0.3% | 1.540 / 1.588, 3.0% | 0.747 / 0.755, 1.0% | 1.266 / 1.317, 3.9% | 1.234 / 1.263, 2.3% |
+  | two-bit miss | 0.920 / 0.899, 2.3% | 1.435 / 1.401, 2.4% | 0.682 / 0.674, 1.2% | 1.181 / 1.179, 0.1% | 1.134 / 1.118, 1.5% |
+  | four-bit miss | 0.875 / 0.830, 5.4% | 1.385 / 1.292, 7.2% | 0.647 / 0.625, 3.5% | 1.136 / 1.096, 3.6% | 1.084 / 1.025, 5.7% |
+  | 100 mV read split | 0.503 / 0.536, 6.2% | 0.748 / 0.810, 7.7% | 0.389 / 0.409, 5.0% | 0.660 / 0.701, 5.9% | 0.613 / 0.664, 7.6% |
+
+  The multi-bit misses come out slow because t_flag is measured on a one-bit miss, and a line that falls faster flips its flag sooner (0.139 against 0.197 ns at tt). The split comes out early because the cell current flows while the word line is still rising: the macro's split reaches 100 mV 0.058 ns after WL reaches 50%, where the equation gives 0.027 ns.
 - **Cells that settled the wrong way.** The stack and read currents first came from DC sweeps with the cells held by .nodeset. In the whole CI run on 2c461a1 the sf_cold sweep settled both cells in the other state, so i_stack read 0.92 uA and i_cell 7.3 uA, t_stack_on came out at -21.6 ns, and the model bench stopped on a miss whose MATCH never fell. The currents now come from the transient, with the cells stored by .ic and the match line ramped from VDD to ground, which gives 120.5 uA at sf_cold (model bench at sf_cold, 2026-12-23).
 - **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 1.7 minutes of CPU at tt, of which the 11.5 ns macro search takes about a minute. The first case had a quiet cycle ahead of the search, which cost 40 s more a run, and was dropped since the first P precharges the match lines.
 - **Long traffic.** `make traffic-long` ran 25,000 commands for each of the seeds 1 to 4 on the controller around the model at its default parameters, on fee5b27: 0 wrong or missing responses in 100,000 commands, with 261 to 291 pushes into a full memory and 487 to 515 fills a seed, in 168 s of CPU. There were no misses to list.
@@ -86,6 +130,6 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
 ## Planted faults
 
-- **Model fault.** A slip in carm_cell must move the model and not the macro, because the macro simulates the drawn core. M8 and M10 (the line-gated stack devices) at L 0.3 um lowered i_stack from 118 to 97 uA and moved the model only from 1.016 to 1.095 ns at tt, 7.1% against the transistors, which the agreement row does not catch. The mlsense flag pull-up pair at 0.42 um gave 14.8% at tt and 16.0% at ss_cold, too close to the limit. The fault kept is all four stack devices at L 0.5 um (tests/faults/stack_length.patch): i_stack falls from 118.1 to 55.0 uA at tt and from 159.3 to 67.8 uA at ff_hot, and the model's search time rises from 1.016 to 1.368 ns at tt and from 0.758 to 1.044 ns at ff_hot, while the transistor search stays at 1.023 and 0.763 ns, an error of 33.8% and 36.9% (model bench on a patched copy, 2026-12-23).
+- **Model fault.** A slip in carm_cell must move the model and not the macro, because the macro simulates the drawn core. With the parameters measured as their own quantities, the same patch lowers i_stack from 118.1 to 55.0 uA at tt and to 67.9 uA at ff_hot, and moves t_stack_on from 0.036 to 0.086 ns at tt. The model's one-bit miss goes from 1.010 to 1.460 ns at tt (44.1% against 1.013 ns of the transistors) and from 0.747 to 1.139 ns at ff_hot (50.9% against 0.755 ns), so agreement fails, as do the two- and four-bit comparisons (36.8% and 34.3% at tt), while the read split stays within 4.0% (model bench on a patched copy of the working tree). Before that change it was found as follows. M8 and M10 (the line-gated stack devices) at L 0.3 um lowered i_stack from 118 to 97 uA and moved the model only from 1.016 to 1.095 ns at tt, 7.1% against the transistors, which the agreement row does not catch. The mlsense flag pull-up pair at 0.42 um gave 14.8% at tt and 16.0% at ss_cold, too close to the limit. The fault kept is all four stack devices at L 0.5 um (tests/faults/stack_length.patch): i_stack falls from 118.1 to 55.0 uA at tt and from 159.3 to 67.8 uA at ff_hot, and the model's search time rises from 1.016 to 1.368 ns at tt and from 0.758 to 1.044 ns at ff_hot, while the transistor search stays at 1.023 and 0.763 ns, an error of 33.8% and 36.9% (model bench on a patched copy, 2026-12-23).
 - **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) fail sense_latch at sf_cold. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure. The sense deck now prints q_delay_ns only where Q switched both ways and lists the two delay measures as allowed to fail, so the same patch gives 1 or 2 wrong bits in each of the 30 samples (sense bench at sf_cold on a patched copy). One mirror output device (M32) at W 2 um instead of 4, tried first, still latched every sample at ss, 1.62 V and 85 C.
 - **Logic fault.** tests/faults/priority_high.patch runs the priority encoder from the top, so the highest matching address is reported first. The logic bench gives 4107 failures on a patched copy and 0 on the clean tree.
