@@ -5,7 +5,7 @@ module system_top_tb;
   logic        clk = 1'b0;
   logic [7:0]  q, model_q;
   logic [15:0] match, model_match;
-  logic        op_rd, op_wr, op_sr, op_cp;
+  logic        op_rd, op_wr, op_sr, op_cp, rst_b;
   logic [3:0]  a;
   logic [15:0] xsel;
   logic [7:0]  d, m, err;
@@ -28,7 +28,7 @@ module system_top_tb;
   system_top top (.*);
 
   carm_macro_beh macro (
-    .clk, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q(model_q), .match(model_match)
+    .clk, .rst_b, .op_rd, .op_wr, .op_sr, .op_cp, .a, .xsel, .d, .m, .q(model_q), .match(model_match)
   );
 
   // +constant_macro holds q and match as the co-simulation smoke deck does

@@ -34,13 +34,13 @@ Rmatch1 match1 vpwr 1k
 Rmatch0 match0 0 1k
 
 * CONTROLLER
-* Inputs: clk q[7:0] match[15:0]; outputs: op_rd op_wr op_sr op_cp a[3:0] xsel[15:0] d[7:0] m[7:0] err[7:0] done
+* Inputs: clk q[7:0] match[15:0]; outputs: op_rd op_wr op_sr op_cp a[3:0] xsel[15:0] d[7:0] m[7:0] rst_b err[7:0] done
 ain [clk q7 q6 q5 q4 q3 q2 q1 q0 match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5 match4 match3 match2 match1 match0]
 + [clk_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d match15_d match14_d match13_d match12_d match11_d match10_d match9_d match8_d match7_d match6_d match5_d match4_d match3_d match2_d match1_d match0_d] bridge_in
 acontroller [clk_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d match15_d match14_d match13_d match12_d match11_d match10_d match9_d match8_d match7_d match6_d match5_d match4_d match3_d match2_d match1_d match0_d]
-+ [op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d xsel11_d xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] controller
-aout [op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d xsel11_d xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d]
-+ [op_rd op_wr op_sr op_cp a3 a2 a1 a0 xsel15 xsel14 xsel13 xsel12 xsel11 xsel10 xsel9 xsel8 xsel7 xsel6 xsel5 xsel4 xsel3 xsel2 xsel1 xsel0 d7 d6 d5 d4 d3 d2 d1 d0 m7 m6 m5 m4 m3 m2 m1 m0 err7 err6 err5 err4 err3 err2 err1 err0 done] bridge_out
++ [op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d xsel11_d xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rst_b_d err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d] controller
+aout [op_rd_d op_wr_d op_sr_d op_cp_d a3_d a2_d a1_d a0_d xsel15_d xsel14_d xsel13_d xsel12_d xsel11_d xsel10_d xsel9_d xsel8_d xsel7_d xsel6_d xsel5_d xsel4_d xsel3_d xsel2_d xsel1_d xsel0_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d m7_d m6_d m5_d m4_d m3_d m2_d m1_d m0_d rst_b_d err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d done_d]
++ [op_rd op_wr op_sr op_cp a3 a2 a1 a0 xsel15 xsel14 xsel13 xsel12 xsel11 xsel10 xsel9 xsel8 xsel7 xsel6 xsel5 xsel4 xsel3 xsel2 xsel1 xsel0 d7 d6 d5 d4 d3 d2 d1 d0 m7 m6 m5 m4 m3 m2 m1 m0 rst_b err7 err6 err5 err4 err3 err2 err1 err0 done] bridge_out
 
 * The controller's clock-to-output sits in the d_cosim delay, so both bridges stay near zero.
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/system_top.vvp"] delay={tco}
