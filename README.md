@@ -87,7 +87,7 @@ At power-up the op latches can hold any state, and with CLK low they stay closed
 
 ## Results
 
-The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on 1c1b956. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage, including the agreement of the model (at most 1.8%, at fs_hot) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (24) and fs_hot (12) and gates nothing.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on b1df091. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage. That includes the power-up with CLK held low (at most 1.02 times the idle current, at ff_hot), the WL(X) hand-over (at least 0.33 ns, at ff_hot), the sense offset (sigma at most 21.5 mV, at ff_hot), the split at STROBE (at least 1.11 V, at fs_hot), the model against the transistors on four figures (at most 7.7%, the read split at ss_cold) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (32) and fs_hot (20) and gates nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -101,10 +101,10 @@ The figures of every row at every corner, with their limits, where each comes fr
 |---|---|---|---|
 | search_time | at most 3.0 ns | 1.60 ns | ss_cold |
 | match_level | at least 0.8 VDD | 1.04 VDD | fs_hot |
-| read_access | at most 4.0 ns | 1.82 ns | ss_cold |
+| read_access | at most 4.0 ns | 1.83 ns | ss_cold |
 | read_snm, mean minus 3 sigma | at least 120 mV | 299 mV | sf_cold |
 | search_energy | at most 6.0 pJ | 5.72 pJ | tt |
-| agreement | at most 15% | 1.79% | fs_hot |
+| agreement | at most 15% | 3.86% | sf_cold |
 
 The match line of a full match ends above the supply. The core bench at tt shows why: the line sits at 0.999 VDD at the end of precharge, rises to 1.028 VDD as PCHML_B turns the precharge device off and couples through its gate-drain overlap, and stands at 1.072 VDD at the sense instant after the eight search lines that cross it on met2 have risen during evaluation.
 
@@ -112,7 +112,7 @@ The crossings of the ranges (slow and hot, fast and hot at low supply, fast and 
 
 ## Model
 
-The model bench (`benches/model.py`, command bench `model`) runs at every corner. It takes the model's parameters from two block runs through the corner's netlist (`model/extract.py`): line capacitances from a known charging current with the extracted core's wire on each line, the XOR stack and cell read currents, the open flag's trip level, and the delays of carm_timing, the column drivers, the match sense and the sense stage. It then runs the model in Icarus and a one-cycle transistor search of the macro through the same netlist, and prints the model's search time, the transistors' and their difference (row agreement, at most 15%). Last, it runs 5,000 random commands of match and compact traffic on sukmatch_ctrl around the model with those parameters (`tb/traffic.py`, cocotb 2.1.0 from PyPI on Icarus Verilog 13.0), each response checked against the Python reference of the CARM in `tb/carm_reference.py` (project row model_traffic). `make traffic-long` runs 25,000 commands for each of four seeds at the model's default parameters.
+The model bench (`benches/model.py`, command bench `model`) runs at every corner. It takes the model's parameters from two block runs through the corner's netlist (`model/extract.py`), each a measurement of its own quantity: line capacitances from a known charging current with the extracted core's wire on each line, the XOR stack and cell read currents, the open flag's trip level, the match line's kick above VDD and the onset of its fall, and the delays of carm_timing, the column drivers, the match sense and the sense stage. No parameter is solved from a time that the model is compared on (doc/design_notes.md lists the measurement behind each). It then runs the model in Icarus and the transistors of the whole macro through the same netlist on one search cycle with four columns masked and one read cycle, and prints the model's and the transistors' MATCH fall of a word missing in one, two and four unmasked bits and the time to a 100 mV bit-line split in the read, with their differences (rows agreement, model_miss2, model_miss4 and model_split, each at most 15%). Last, it runs 5,000 random commands of match and compact traffic on sukmatch_ctrl around the model with those parameters (`tb/traffic.py`, cocotb 2.1.0 from PyPI on Icarus Verilog 13.0), each response checked against the Python reference of the CARM in `tb/carm_reference.py` (project row model_traffic). `make traffic-long` runs 25,000 commands for each of four seeds at the model's default parameters.
 
 ## Planted faults
 
@@ -127,7 +127,7 @@ Each is a patch that signoff applies to a copy, and each turns a passing item in
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and `signoff/carm_core.toml` (the drawn core, kind analog). Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
+The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and `signoff/carm_core.toml` (the drawn core, kind analog). In the macro's configuration every row's status reads "met on the schematic", because the macro's top is the hand-written SPICE of `spice/` and the other leaf blocks are schematics. The macro benches nevertheless simulate the drawn core's capacitance-only extraction, which the run's `cells.spice` shows for carm_core, so the search, read, compact, handover and system figures are of the extracted core, and the tables say so. Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
 
 ## Running
 
@@ -138,26 +138,30 @@ python3 -m pip install -r requirements.txt && make all && signoff sim signoff/su
 make test
 ```
 
-`make all` builds the netlists, the core's layout, the bench stimuli and the controller. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. `make traffic` and `make traffic-long` run the cocotb traffic on the model at its default parameters, `make noise` the noise estimate of the sense preamplifier, and `make figures` the runs and plots of the datasheet (matplotlib must be installed, `python3 -m pip install matplotlib`). The stored words and operation sequences of the macro benches are in `tests/cases/`.
+`make all` builds the netlists, the core's layout, the bench stimuli and the controller. `make test` runs the Python tests in `tests/`: the waveform measurements, the case files and the stimulus generator, the model's parameter extraction and the model in Icarus, the Python reference of the CARM, the energy split, the core bench helpers, the read-margin measurement, the crossings and the figures. They run no circuit simulation. The logic has its own targets: `make logic-bench` runs the self-checking bench of the controller around the behavioural macro, `make logic-reset` the reset test in Icarus, which fails on any unknown output, `make logic-system` the system scenario in Icarus alone (once with the behavioural macro and once with a constant one), and `make cosim` builds the controller image that the system bench runs in ngspice's d_cosim. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. `make traffic` and `make traffic-long` run the cocotb traffic on the model at its default parameters, `make noise` the noise estimate of the sense preamplifier, and `make figures` the runs and plots of the datasheet (matplotlib must be installed, `python3 -m pip install matplotlib`). The stored words and operation sequences of the macro benches are in `tests/cases/`.
 
 CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python packages of `requirements.txt` (numpy, pytest and cocotb 2.1.0) and checks for xschem, ngspice, iverilog, vvp, verilator, yosys, openroad, magic, netgen, klayout and signoff, with $PDK_ROOT holding sky130A. A macro run holds about 2.5 GB of memory, so `.ci/run` runs `signoff run -j N` with N the free memory divided by 3 GB, at most the number of cores. A machine needs about 3 GB free for each parallel run and 3 GB at the least, which runs the benches one at a time.
 
 ## Run times
 
-The last whole CI run (commit 1c1b956) took 165.6 CPU minutes (9717 s user and 221 s system) and 29 min 13 s of wall time on 8 cores with `-j 7`, with 2.56 GB of peak memory in one run. Time of one run of each macro bench at its slowest corner, from the times of its first and last files in that run:
+The last whole CI run (commit b1df091, on a clean clone with an empty HOME) took 165.3 CPU minutes (9727 s user and 194 s system) and 29 min 27 s of wall time on 8 cores with `-j 7`, with 2.58 GB of peak memory in one run. Each run is one thread, so its time from its first to its last file is about its CPU time. Seconds a run by bench and corner in that run, with the mismatch benches summed over their 30 samples:
 
-| bench | content | slowest corner | time of one run | time-out |
-|---|---|---|---|---|
-| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | tt | 297 s | 30 min |
-| read | 4 cycles | sf_cold | 197 s | 20 min |
-| compact | two runs of 8 cycles, at 100 MHz and at 200 MHz | sf_cold | 311 s | 30 min |
-| handover | 10 cycles | sf_cold | 302 s | 30 min |
-| system | 36 cycles with the controller in co-simulation | sf_cold | 421 s | 60 min |
-| model | two block runs, the model in Icarus, a one-cycle macro search and 5,000 commands of traffic | ss_cold | 132 s | 15 min |
+| bench | content | tt | ss_cold | ff_hot | sf_cold | fs_hot | other | CI minutes | time-out |
+|---|---|---|---|---|---|---|---|---|---|
+| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | 259 | 270 | 259 | 310 | 251 | | 22.5 | 30 min |
+| read | power-up with CLK held low for 20 ns, two writes, three reads, a search, the clock stopped low | 200 | 229 | 201 | 194 | 199 | | 17.0 | 20 min |
+| compact | 8 cycles at 100 MHz, and again at 200 MHz | 199 + 153 | 202 + 137 | 192 + 138 | 210 + 139 | 205 + 131 | | 28.4 | 30 min |
+| handover | 10 cycles | 217 | 244 | 234 | 250 | 240 | | 19.8 | 30 min |
+| system | 36 cycles with the controller in co-simulation | 380 | 401 | 356 | 402 | 365 | | 31.7 | 60 min |
+| model | two block runs, the model in Icarus, one masked search and one read of the macro, 5,000 commands of traffic | 145 | 156 | 157 | 175 | 150 | | 13.1 | 15 min |
+| sense | 30 samples: two DC sweeps and a 7.5 ns transient each | 60 | 65 | 59 | 70 | 61 | 62 (ss, 85 C) | 6.3 | |
+| snm | 30 samples | | 25 | | 27 | 23 | 23 (sf, 85 C) | 1.6 | |
+| write | 30 samples | | | | | 15 | | 0.3 | |
+| flow | the controller through the stock flow | 217 | | | | | | 3.6 | |
+| fault stack_length | the model bench on a patched copy | 158 | 148 | 147 | 153 | 139 | | 12.4 | |
+| fault mirror_length | the sense bench on a patched copy, sense_latch | 50 | 55 | 72 | 72 | 75 | | 5.4 | |
 
-Each run is one thread, so its time is about its CPU time. The whole run is within the budget of about 200 CPU minutes that CI aims at. The two runs before it went over: 202.7 CPU minutes on 4ab08c1 and 215 on fee5b27, when the system bench capped its time step at 25 ps and took 928 to 990 s a corner. Its step is now left to the truncation-error control up to 250 ps (doc/design_notes.md, CI run time). Single runs take 5 to 30% more CPU than when fewer run at once, so the figure moves with what shares the cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
-
-The mismatch benches (sense, snm, write) take about two seconds a sample, and the core bench about 40 s a corner. The three faults of `signoff/sukmatch.toml` rerun the model bench, the sense bench and the logic bench at every corner.
+The logic bench, the reset test and the logic fault take seconds, and the core configuration (signoff/carm_core.toml: DRC, LVS and extraction in 11 s, its bench at three corners in 56 s) about a minute. The whole run is within the budget of 200 CPU minutes. The run before these changes, on 1c1b956, took 165.6 CPU minutes. The budget below expected about 9 minutes more, and the difference lies within the 5 to 30% by which single runs vary with what else shares the machine's cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
 
 ### CPU budget of the power-up, offset and model changes
 
@@ -170,4 +174,4 @@ Before the power-up case, the offset sweeps and the model's comparisons were add
 | model | masked search of four miss counts, a read cycle, all sixteen word-line drivers and match senses in the path run | 10 (5 corners and the fault) | 132 (ss_cold, slowest) | 133 (tt) | under 5 |
 | compact | two saved lines more | 10 | 311 | 204 (fs_hot), 192 (ss_cold) | none |
 
-That puts the whole run at about 175 CPU minutes, against the budget of 200.
+That put the whole run at about 175 CPU minutes before it was run.

@@ -2,7 +2,7 @@
 
 sukmatch is a 16-word by 8-bit content-addressable and reentrant memory (CARM) hard macro on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8), with its controller sukmatch_ctrl on sky130_fd_sc_hd. It is the token-matching unit of a dataflow accelerator. A token's key is searched against every valid word in one cycle, every match is reported in priority order, a matched word is removed by the delayed write, which copies the top word N-1 into it within the same cycle, and a token that finds no partner is pushed at N.
 
-These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit 1c1b956 (2026-12-23), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
+These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit b1df091 (2026-12-24), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ The cell is a 6T latch with a 4T XOR pull-down onto a precharged, wired-AND matc
 
 ## Pins of carm_macro
 
-Pin loads are the block inputs that each pin drives, with its input latch open, from AC at 10 MHz with the pin held low and high (pin_loads block run, tt). The wire from the pin to its block is not included. Every macro bench drives each input through 1 kOhm with 100 ps edges and loads every output with 10 fF.
+Pin loads are the block inputs that each pin drives, with its input latch open, from AC at 10 MHz with the pin held low and high (pin_loads block run at tt on the tree of b1df091). The wire from the pin to its block is not included. Every macro bench drives each input through 1 kOhm with 100 ps edges and loads every output with 10 fF.
 
 | pin | dir | function | load, fF (low / high) |
 |---|---|---|---|
@@ -78,16 +78,20 @@ COMPACT WL(N-1) ______________________________/''''''''''''''''''''''\__
 
 | interval, after CLK fall unless named | tt, ns | slowest, ns (corner) |
 |---|---|---|
-| CLK rise to MATCH high in a search's P (t_flag_open) | 2.22 | 3.36 (ss_cold) |
+| CLK rise to MATCH high in a search's P (t_flag_open) | 2.50 | 3.79 (ss_cold) |
 | SEN at the line drivers (t_search_enable) | 0.304 | 0.456 (ss_cold) |
-| search line at 50% after SEN (t_search_line) | 0.298 | 0.461 (ss_cold) |
+| search line at 50% after SEN (t_search_line) | 0.297 | 0.459 (ss_cold) |
 | MATCH of a one-bit miss at 50% (search time) | 1.02 | 1.60 (ss_cold) |
-| WL(A) at 50% (t_word_line) | 0.397 | 0.589 (ss_cold) |
-| STROBE, D1 (t_strobe) | 0.821 | 1.23 (ss_cold) |
-| Q at 50% (read access) | 1.22 | 1.82 (ss_cold) |
-| DW, D2 (t_delayed_write) | 1.45 | 2.20 (ss_cold) |
+| the same from the launching rising edge | 6.02 | 6.60 (ss_cold) |
+| WL(A) at 50% (t_word_line) | 0.476 | 0.708 (ss_cold) |
+| STROBE, D1 (t_strobe) | 0.902 | 1.35 (ss_cold) |
+| Q at 50% (read access) | 1.22 | 1.83 (ss_cold) |
+| the same from the launching rising edge | 6.22 | 6.83 (ss_cold) |
+| DW, D2 (t_delayed_write) | 1.59 | 2.41 (ss_cold) |
 
-WL(X) of a compact closes after the next rising edge (0.56 ns after it at tt, compact bench). P starts only when the replica word line is low, so the lines are not grounded under an open word line.
+The controller launches each operation on the rising edge, and the macro samples it at the falling edge 5.0 ns later, where E starts, so search time and read access are specified from CLK fall and given here from the launching rising edge as well, 5.0 ns more at 100 MHz. The block delays now come from a path run that carries all sixteen word-line drivers and match senses, which is why t_word_line, t_strobe and t_flag_open are longer than in the run on 1c1b956 with one of each; the macro's own figures (search time, read access) did not move.
+
+WL(X) of a compact closes after the next rising edge. P starts only when the replica word line is low, and that line now falls after the later of WLEN and DW, so the lines are neither grounded nor precharged under an open word line: the first line edge of the next P follows WL(X) below 0.1 VDD by at least 0.33 ns (row wlx_guard, ff_hot).
 
 ### Power-up and reset
 
@@ -112,8 +116,8 @@ MATCH is valid by the search time after the falling edge, at most 1.60 ns (ss_co
 | clock | 100 MHz from the bench |
 | corners | tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C), fs_hot (1.62 V, 85 C) |
 | memory of one macro simulation | about 2.5 GB |
-| CPU of the slowest macro run | 421 s for the system bench at sf_cold |
-| whole CI run | 165.6 CPU minutes and 29 min 13 s of wall time on 8 cores |
+| CPU of the slowest macro run | 402 s for the system bench at sf_cold |
+| whole CI run | 165.3 CPU minutes and 29 min 27 s of wall time on 8 cores |
 
 Nothing is trimmed, so every margin below is untrimmed.
 
@@ -123,7 +127,7 @@ sukmatch_ctrl takes one command at a time on a valid-ready handshake and answers
 
 | port | dir | width | function |
 |---|---|---|---|
-| clk, rst_n | in | 1 | clock (the macro's CLK), synchronous reset, active low |
+| clk, rst_n | in | 1 | clock (the macro's CLK), synchronous reset, active low; also passed straight to the macro's RST_B as rst_b |
 | cmd_valid, cmd_ready | in, out | 1 | handshake; a command is taken on a rising edge with both high |
 | cmd_op | in | 3 | command code |
 | cmd_addr | in | 4 | word address |
@@ -158,29 +162,29 @@ Responses come in command order. A command's first response comes two rising edg
 
 ## Electrical characteristics
 
-Figures are from the whole CI run on 1c1b956. The run on fee5b27, before the system bench's time step was freed, gave the same figures to the digits shown. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
+Figures are from the whole CI run on b1df091. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | bench |
 |---|---|---|---|---|---|---|---|---|
 | search_time, ns | at most 3.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
 | miss_level, VDD | at most 0.3 | 2.8e-06 | 2.3e-06 | 1.0e-04 | 1.8e-06 | 6.5e-05 | extracted | search |
 | match_level, VDD | at least 0.8 | 1.04 | 1.04 | 1.04 | 1.05 | 1.04 | extracted | search |
-| read_access, ns | at most 4.0 | 1.22 | 1.82 | 0.935 | 1.54 | 1.51 | extracted | read |
+| read_access, ns | at most 4.0 | 1.22 | 1.83 | 0.938 | 1.55 | 1.52 | extracted | read |
 | compact_copy, bits | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | compact |
 | read_snm, mV, mean minus 3 sigma | at least 120 | | 378 | | 299 | 374 | schematic cell | snm |
 | search_energy, pJ | at most 6.0 | 5.72 | | | | | extracted | search |
-| agreement, % | at most 15 | 0.82 | 0.82 | 0.70 | 0.85 | 1.79 | model against extracted | model |
+| agreement, % | at most 15 | 0.33 | 3.03 | 1.03 | 3.86 | 2.26 | model against extracted | model |
 | function_tt, errors | at most 0 | 0 | | | | | extracted, controller in co-simulation | system |
 | function, errors | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted, controller in co-simulation | system |
 | logic_bench, failures | at most 0 | 0 | | | | | logic, behavioural macro | logic |
 | logic_reset, unknown outputs | at most 0 | 0 | | | | | logic | logic |
 | route_violations | at most 0 | 0 | | | | | stock flow | flow |
-| setup_slack, ns | at least 0 | 0.915 | | | | | stock flow, worst of slow and fast | flow |
-| hold_slack, ns | at least 0 | 0.157 | | | | | stock flow, worst of slow and fast | flow |
-| compact_200mhz, bits (stretch) | at most 0 | 0 | 38 | 0 | 24 | 12 | extracted | compact |
+| setup_slack, ns | at least 0 | 0.919 | | | | | stock flow, worst of slow and fast | flow |
+| hold_slack, ns | at least 0 | 0.155 | | | | | stock flow, worst of slow and fast | flow |
+| compact_200mhz, bits (stretch) | at most 0 | 0 | 38 | 0 | 32 | 20 | extracted | compact |
 | search_time_2ns, ns (stretch) | at most 2.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
 
-The model's search time against the transistors' at each corner (model bench): 1.015 against 1.023 ns at tt, 1.589 against 1.602 at ss_cold, 0.758 against 0.763 at ff_hot, 1.318 against 1.329 at sf_cold and 1.253 against 1.276 at fs_hot. The logic and flow rows run at no transistor corner and are entered under tt. The stretch row compact_200mhz is missed at three corners and gates nothing.
+The model's one-bit miss against the transistors' in the model bench's masked search: 1.010 against 1.013 ns at tt, 1.540 against 1.588 at ss_cold, 0.747 against 0.755 at ff_hot, 1.266 against 1.317 at sf_cold and 1.234 against 1.263 at fs_hot. No model parameter is solved from a compared time, so the agreement is a prediction. The logic and flow rows run at no transistor corner and are entered under tt. The stretch row compact_200mhz is missed at three corners and gates nothing; P now also waits for WL(X) to close, which costs the 200 MHz cycle at sf_cold and fs_hot more than before (24 and 12 bits on 1c1b956).
 
 Rows of the project:
 
@@ -193,18 +197,28 @@ Rows of the project:
 | read_snm_sf_hot, mV, mean minus 3 sigma | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | schematic cell |
 | search_flags, flags | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | search_energy_masked, pJ | energy per search with four columns masked | at most 6.0 | 4.92 | | | | | extracted |
-| search_history, % | search after a write and a read against after a matched search | at most 10 | 0.20 | 0.20 | 0.19 | 0.24 | 0.11 | extracted |
+| search_history, % | search after a write and a read against after a matched search | at most 10 | 0.20 | 0.20 | 0.19 | 0.25 | 0.11 | extracted |
 | read_values, bits | wrong Q bits of the read bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.433 | 0.635 | 0.344 | 0.528 | 0.517 | extracted |
+| powerup_current, x idle | supply current held low from power-up in the worst latched state with RST_B asserted, against the idle macro | at most 2 | 0.62 | 0.48 | 1.02 | 0.48 | 0.96 | extracted |
+| powerup_cycles, errors | wrong flags, stored bits and first Q after the power-up hold | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| read_split, V | least bit-line split at STROBE over every read | at least 0.15 | 1.45 | 1.38 | 1.55 | 1.45 | 1.11 | extracted |
+| compact_split, V | least bit-line split at STROBE over every compact | at least 0.15 | 1.45 | 1.38 | 1.55 | 1.45 | 1.11 | extracted |
+| wlx_guard, ns | WL(X) below 0.1 VDD to the next P's first line edge | at least 0.1 | 0.431 | 0.638 | 0.334 | 0.543 | 0.545 | extracted |
+| sense_offset, mV, sigma of 30 | input-referred offset of the sense stage | at most 25 | 14.6 | 12.6 | 21.5 | 19.6 | 12.1 | schematic sense stage |
+| sense_offset_ss_hot, mV, sigma of 30 | the same at ss, 1.62 V, 85 C | at most 25 | | 13.1 | | | | schematic sense stage |
+| compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.439 | 0.641 | 0.347 | 0.530 | 0.527 | extracted |
+| model_miss2, % | model against transistors, two-bit miss under a mask | at most 15 | 2.30 | 2.41 | 1.18 | 0.14 | 1.45 | model against extracted |
+| model_miss4, % | model against transistors, four-bit miss under a mask | at most 15 | 5.37 | 7.18 | 3.49 | 3.61 | 5.73 | model against extracted |
+| model_split, % | model against transistors, CLK fall to a 100 mV read split | at most 15 | 6.20 | 7.68 | 4.96 | 5.90 | 7.63 | model against extracted |
 | model_traffic, responses | wrong or missing responses in 5,000 random commands on the controller around the model | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
 
-sense_latch_ss_hot is entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
+sense_latch_ss_hot and sense_offset_ss_hot are entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The sense offset is the DC balance of the two preamplifiers with their outputs held at half the supply, plus the latch's DC balance referred to the lines through the preamplifier's gain at the strobe (doc/design_notes.md). The least split at STROBE, 1.11 V at fs_hot, is more than 50 times the largest offset sigma, 21.5 mV at ff_hot. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
 
 The crossings of the ranges (slow and hot, fast and hot at low supply, fast and cold at high supply, and wire capacitance at 0.85 and 1.15 of its estimate) are in doc/crossings.md, from `make crossings` on eb01cf8. Every block bench and mismatch row holds there.
 
 ## Curves
 
-The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run.
+The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run. None of these plot runs was repeated on b1df091, whose RST_B and replica word line change carm_timing and carm_replica and whose read case now starts from power-up; the read and compact figures that the plots show at tt moved by under 0.01 ns in the CI run (read access 1.22 ns, D1 margin 0.439 against 0.433 ns).
 
 A one-bit miss against a full match in one search at tt (search bench, extracted core): the missing word's match line passes its trip and MATCH falls 1.02 ns after CLK, while the full match stays above VDD.
 
@@ -259,6 +273,7 @@ The design carries the 5 V CARM of "A Study on the Design of Content Addressable
 - The cycle shrinks from tens of nanoseconds to 10 ns, with precharge in the high phase and evaluation in the low phase, to run at the accelerator's 100 MHz clock. The search takes at most 1.60 ns of the 5 ns low phase.
 - The bit lines stay shared with the search lines, as in the published cell, to keep the cell at ten devices. This forces grounded lines during match precharge and a guarded hand-over between phases, where P waits for the replica word line to fall.
 - The delayed write is timed by a replica bit line, not a fixed delay, because a fixed chain does not follow the cell current across the skew corners (sf and fs).
+- A reset pin clears the operation latches, since the macro's input latches are closed whenever the clock is low and the published design assumed a running clock at power-up.
 - The sequential address encoder and the ROM encoder move into the controller as a priority encoder over the valid matches. The macro then keeps one flag a word, and the controller resolves priority within its own cycle (setup slack 0.92 ns at the slow corner, stock flow).
 - The mask covers every bit rather than the MSB alone, so that any field of a token's key can be left out of a match. A masked column grounds both of its lines and draws no stack current.
 
@@ -270,5 +285,6 @@ The design carries the 5 V CARM of "A Study on the Design of Content Addressable
 - Resistance of the core wiring (the extraction is capacitance only) and inductance.
 - Mismatch in the macro runs: mismatch is run on the cell (read and write margins) and the sense stage only, and the crossings are block benches.
 - Leakage and retention over time, power-up contents (the model starts from zeros), and supply noise or droop.
+- Power-up with a ramping supply: the power-up case starts at full supply with the latches set by .ic. RST_B's release was run only with CLK low, 1 ns before the first rising edge, and no recovery time against CLK was characterised.
 - Transient noise of any kind; the preamplifier noise above is an estimate.
 - The stretch rows compact_200mhz (missed at ss_cold, sf_cold and fs_hot) and search_time_2ns gate nothing.

@@ -73,16 +73,16 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **A reset through the keeper.** The first reset turned the output inverter of each op latch into a NOR with the reset. It cleared rd in 0.1 ns, but the inverted node that the decode gates read (rd_b) followed only through the latch's weak keeper, so WLEN stayed high for about 1 ns at tt and the supply drew 2 to 3 mA meanwhile. The reset now opens a foot under both pull-down stacks of the latch and pulls the inverted node up with a PMOS, so it clears rd_b in about 0.15 ns with no fight, and WLEN, DW and WDE are low 0.5 ns after the power-up state (short read run at tt).
 - **Stored words lost at power-up.** The first power-up case preloaded the words and read them after the 20 ns hold, and read 36 wrong bits at tt. In the power-up state every word line is open against the write drivers until RST_B has cleared it, so any word can be written in that first nanosecond, as in silicon, where the array powers up with unknown contents anyway. The case now writes the words it reads and searches after the hold, and the checks judge only those words.
 - **Operating point with the clock low.** With CLK low every latch of the macro is closed and the bit and match lines float, so the operating point took 47 s of CPU at tt under dynamic gmin stepping. The power-up case gives every latch a state and the floating lines a level by .ic, which brought it to 29 s.
-- **Power-up case.** The read bench holds CLK low for 20 ns with every op latch and XSEL latch set and RST_B asserted, releases RST_B 1 ns before the first rising edge, writes two words, reads them three times and searches, and stops the clock low behind a NOP. It prints the supply current averaged over the 5 ns before RST_B is released (held_low_ua), over 5 ns with the clock stopped after the NOP (idle_ua), their ratio and the errors of the cycles after the hold. At tt they are 0.42 and 0.68 uA, a ratio of 0.62, and 0 errors (read bench at tt on the working tree).
-- **WL(X) hand-over.** P waits for the replica word line, which followed WLEN alone, while WL(X) follows DW and closes later than WL(N-1). The first stage of the replica word-line driver is now a NOR of WLEN and DW built as the row gate of carm_wldrv with its address and XSEL inputs tied high, so the replica line falls after the later of the two. The compact bench prints the time from WL(X) below 0.1 VDD to the first of GND_BL rising or PCH_B falling by 0.1 VDD in the next P (wlx_guard_ns): 0.431 ns at tt, 0.638 ns at ss_cold and 0.545 ns at fs_hot (compact bench on the working tree). At 200 MHz the next P now waits for WL(X) as well, and the stretch row compact_200mhz gives 20 wrong bits at fs_hot against 12 before, and 38 at ss_cold as before.
+- **Power-up case.** The read bench holds CLK low for 20 ns with every op latch and XSEL latch set and RST_B asserted, releases RST_B 1 ns before the first rising edge, writes two words, reads them three times and searches, and stops the clock low behind a NOP. It prints the supply current averaged over the 5 ns before RST_B is released (held_low_ua), over 5 ns with the clock stopped after the NOP (idle_ua), their ratio and the errors of the cycles after the hold. In the whole CI run on b1df091 the ratio is 0.62 at tt (0.42 against 0.68 uA), 0.48 at ss_cold, 1.02 at ff_hot (10.1 against 9.8 uA), 0.48 at sf_cold and 0.96 at fs_hot, with 0 errors at every corner. The held current sits near the idle current because the cleared macro is the idle macro. The two differ in the bit lines, which float from their power-up level during the hold and are precharged before the idle window.
+- **WL(X) hand-over.** P waits for the replica word line, which followed WLEN alone, while WL(X) follows DW and closes later than WL(N-1). The first stage of the replica word-line driver is now a NOR of WLEN and DW built as the row gate of carm_wldrv with its address and XSEL inputs tied high, so the replica line falls after the later of the two. The compact bench prints the time from WL(X) below 0.1 VDD to the first of GND_BL rising or PCH_B falling by 0.1 VDD in the next P (wlx_guard_ns): 0.431 ns at tt, 0.638 ns at ss_cold, 0.334 ns at ff_hot, 0.543 ns at sf_cold and 0.545 ns at fs_hot (whole CI run on b1df091). At 200 MHz the next P now waits for WL(X) as well, and the stretch row compact_200mhz gives 32 wrong bits at sf_cold and 20 at fs_hot against 24 and 12 on 1c1b956, and 38 at ss_cold as before.
 - **Match precharge against the search lines.** PCHML_B reaches 50% at about the time that the latest search line does (0.600 against 0.602 ns after CLK fall at tt, path run of the model bench), so a missing word's stacks draw against the match precharge device for the first 0.14 ns of the search-line rise. The search rows hold with it, and it costs energy each search. It was left as it is here.
 
 ## Read split and sense offset
 
 - **Offset measurement.** The sense deck finds the input-referred offset of each mismatch sample from two DC sweeps ahead of its transient. First it sweeps BLB through BL at VDD with SAE on and STROBE off, both preamplifier outputs held at half the supply through 1 Ohm, and takes the split at which the two preamplifiers drive equal currents into them. Then it turns STROBE on, which switches the preamplifier tails off, forces OUT - OUTB from a source and takes the difference at which that source carries no current, the latch's metastable point. The latch's balance is referred to the lines through the preamplifier's gain at the strobe, (split_one + split_zero) / (line_one + line_zero) from the two reads of the same run. So the latch is covered by its own DC balance and the gain with which the preamplifier meets it, and the dynamic behaviour of the latch (kickback, the strobe edge, regeneration time) stays with the 100 mV sense_latch row.
 - **A balance with free outputs.** The first preamplifier sweep left both outputs free. Each current-mirror output then rails on its own side of its amplifier's offset, the difference of the two outputs stays near zero between the two offsets, and the balance falls anywhere between them: 30.9 mV sigma at sf_cold against 11 mV from the asymmetry of the transient's two splits (sense bench at sf_cold, 30 samples). With both outputs held at half the supply, where the latch trips, the balance is the point of equal current, 13.1 mV sigma there.
-- **Offset figures.** Sigma of the input-referred offset over 30 samples: 14.6 mV at tt, 12.6 mV at ss_cold, 21.5 mV at ff_hot, 19.6 mV at sf_cold, 12.1 mV at fs_hot and 13.1 mV at ss, 1.62 V, 85 C (sense bench on the working tree, schematic sense stage). At ff_hot the preamplifier's own sigma is 19.9 mV and the latch's 35.9 mV before its gain of 6.7. The preamplifier part is larger in DC than in the sense window, where each output starts at VDD with its mirror device in triode, so the transient's split asymmetry gives 5.7 mV sigma at ff_hot. The row holds the DC figure.
-- **Split at STROBE.** The read and compact benches print the smallest bit-line split at the STROBE edge over the bits of every read and every compact: 1.447 and 1.449 V at tt, 1.108 and 1.111 V at fs_hot, 1.452 V (read) at sf_cold and 1.382 V (compact) at ss_cold (read and compact benches on the working tree), against the 150 mV that is 6 sigma of 25 mV.
+- **Offset figures.** Sigma of the input-referred offset over 30 samples: 14.6 mV at tt, 12.6 mV at ss_cold, 21.5 mV at ff_hot, 19.6 mV at sf_cold, 12.1 mV at fs_hot and 13.1 mV at ss, 1.62 V, 85 C (whole CI run on b1df091, schematic sense stage). At ff_hot the preamplifier's own sigma is 19.9 mV and the latch's 35.9 mV before its gain of 6.7. The preamplifier part is larger in DC than in the sense window, where each output starts at VDD with its mirror device in triode, so the transient's split asymmetry gives 5.7 mV sigma at ff_hot. The row holds the DC figure.
+- **Split at STROBE.** The read and compact benches print the smallest bit-line split at the STROBE edge over the bits of every read and every compact: at least 1.38 V at ss_cold, 1.45 V at tt and sf_cold, 1.55 V at ff_hot and 1.11 V at fs_hot, the least (whole CI run on b1df091), against the 150 mV that is 6 sigma of 25 mV.
 
 ## Model
 
@@ -109,7 +109,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Word line of the path run.** The first path run drove one word-line driver from WLEN, and its word line reached 50% 0.398 ns after CLK fall at tt against 0.478 ns for WL15 in the macro, where WLEN drives sixteen, so the read split came out 20.7% early. The path run now carries all sixteen drivers on WLEN, DW and INLAT and all sixteen match senses on PCHML_B and FLAGEN, which took t_word_line to 0.476 ns. A first form of the idle drivers and senses as one instance each with m=15 gave the same parameters within 0.3 ps in 31 s of CPU against 65 s, but m on a subcircuit of our own can be dropped silently by ngspice, so each is its own instance.
 - **Precharge missed.** The first model precharged its match lines at the rising edge when OP_SR was high. The controller and the benches change OP_SR after the edge, through the macro's open input latch, so the first search of the model bench left every line at 0 V and every flag low. The model now looks at OP_SR when the flags open, t_flag_open after the edge.
 - **Icarus and $countones.** The first model counted every line's mismatches as about four, whatever the key. Icarus 13 sized the expression inside `$countones((word ^ key) & ~mask)` to the int of the function's return, so the inverted mask set 24 more bits. The difference is now formed in a byte first, and the model bench checks that a full match never falls.
-- **Agreement.** Before the parameters were measured as their own quantities, the model's one-bit miss agreed with the macro within 1.8% at every corner by construction (whole CI run on fee5b27). The bench's one search cycle now masks four bits (key 0x5A, mask 0x0F) over words that miss in one (word 15, bit 7), two and four unmasked bits and a word that differs only in masked bits, and one read of word 15 follows. Model against transistors, ns, with the difference (model bench at each corner on the working tree, extracted core):
+- **Agreement.** Before the parameters were measured as their own quantities, the model's one-bit miss agreed with the macro within 1.8% at every corner by construction (whole CI run on fee5b27). The bench's one search cycle now masks four bits (key 0x5A, mask 0x0F) over words that miss in one (word 15, bit 7), two and four unmasked bits and a word that differs only in masked bits, and one read of word 15 follows. Model against transistors, ns, with the difference (model bench at each corner, extracted core; the whole CI run on b1df091 gave the same figures):
 
   | comparison | tt | ss_cold | ff_hot | sf_cold | fs_hot |
   |---|---|---|---|---|---|
@@ -120,13 +120,15 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
   The multi-bit misses come out slow because t_flag is measured on a one-bit miss, and a line that falls faster flips its flag sooner (0.139 against 0.197 ns at tt). The split comes out early because the cell current flows while the word line is still rising: the macro's split reaches 100 mV 0.058 ns after WL reaches 50%, where the equation gives 0.027 ns.
 - **Cells that settled the wrong way.** The stack and read currents first came from DC sweeps with the cells held by .nodeset. In the whole CI run on 2c461a1 the sf_cold sweep settled both cells in the other state, so i_stack read 0.92 uA and i_cell 7.3 uA, t_stack_on came out at -21.6 ns, and the model bench stopped on a miss whose MATCH never fell. The currents now come from the transient, with the cells stored by .ic and the match line ramped from VDD to ground, which gives 120.5 uA at sf_cold (model bench at sf_cold, 2026-12-23).
-- **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run takes about 1.7 minutes of CPU at tt, of which the 11.5 ns macro search takes about a minute. The first case had a quiet cycle ahead of the search, which cost 40 s more a run, and was dropped since the first P precharges the match lines.
+- **Run time.** The first capacitance deck drove its test currents into floating lines during the DC sweeps, and the word line, which touches only gates, left the operating point singular. The test currents now start at 0.1 ns and the word line has 1 GOhm to ground. A model bench run took 145 to 175 s at the five corners in the whole CI run on b1df091, with the macro's one search and one read over 21.5 ns. The first case had a quiet cycle ahead of the search, which cost 40 s more a run, and was dropped since the first P precharges the match lines.
 - **Long traffic.** `make traffic-long` ran 25,000 commands for each of the seeds 1 to 4 on the controller around the model at its default parameters, on fee5b27: 0 wrong or missing responses in 100,000 commands, with 261 to 291 pushes into a full memory and 487 to 515 fills a seed, in 168 s of CPU. There were no misses to list.
 
 ## CI run time
 
 - **Over the CPU budget.** The whole CI run on 4ab08c1 passed (both configurations SIGNOFF PASS) but took 202.7 CPU minutes and 36 min 11 s of wall time on 8 cores with `-j 7`, against about 200. The model bench adds ten runs (five corners and the rerun of its fault) and the two circuit faults rerun their rows at every corner. Single runs also took 5 to 27% more CPU than in the run on a3c51d2, with seven macro runs sharing the 32 MB cache. The search case went from 15 to 11 cycles: the energy is now averaged over four alternating searches instead of eight, and the history pair and the masked pair are unchanged. That is closer to the review's cap of 9 search cycles. The next whole run, on fee5b27, passed again but took 215 CPU minutes and 37 min 19 s, with the system bench at 990 s at ff_hot against 794 s in the run before, so the cut did not bring the run under the budget. It stays over, and the README says so.
 - **The system bench's step was capped at 25 ps.** Its `tran 25p 360n` left the maximum step at the output step, so the run took 15,328 points over 36 cycles whatever the circuit did, and it was the largest part of the CPU time: about 80 minutes over the five corners. The known trap of the kit notes says not to cap the step below what the edges need. That bench prints only its count of wrong answers and its DONE edge, so its step is now left to the truncation-error control up to 250 ps, a fortieth of the cycle. At tt, with three system runs at once, it took 489 s of CPU and 4,863 points, against 990 s and 15,328 points with the cap, with 0 errors and DONE at edge 34 in both (t_done 345.331 against 345.330 ns). A 100 ps limit took 531 s. The same 250 ps limit on the search bench at tt took 132 s instead of about 280 s but moved the search time from 1.023 ns (CI run on fee5b27) to 1.046 ns and the masked energy from 4.921 to 4.947 pJ, so the benches that print crossing times and energies keep the 25 ps cap. The whole CI run on 1c1b956 then took 165.6 CPU minutes and 29 min 13 s of wall time, with the system bench at 370 to 421 s a corner, 0 errors and DONE at edge 34 at all five, and every other figure as on fee5b27 to the digits of the datasheet.
+
+- **The guards, the offset and the model's comparisons.** The whole CI run on b1df091, with the power-up case in the read bench, the offset sweeps in the sense bench and the model's masked search and read, took 165.3 CPU minutes and 29 min 27 s of wall time on 8 cores with `-j 7`, and 2.58 GB in its largest run. Both configurations end SIGNOFF PASS. The README's table gives the CPU of each bench at each corner.
 
 ## Planted faults
 
