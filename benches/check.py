@@ -55,13 +55,14 @@ class Run:
         return sum(int(self.at(f'v(q{bit})', self.end(k)) > self.half) != (value >> bit) & 1
                    for bit in range(BITS))
 
-    def strobe_split(self, k):
-        """Smallest bit-line split over the bits at the STROBE edge of cycle k, or None without one."""
-        strobe = first_crossing(self.time, self.vector('v(xmacro.strobe)'), self.half, 1,
-                                self.falls[k], self.rises[k + 1])
-        if strobe is None:
-            return None
-        return min(abs(self.at(f'v(xmacro.bl{bit})', strobe) - self.at(f'v(xmacro.blb{bit})', strobe))
+    def strobe_edge(self, k):
+        """STROBE's rising 50% crossing in the E phase of cycle k, or None."""
+        return first_crossing(self.time, self.vector('v(xmacro.strobe)'), self.half, 1,
+                              self.falls[k], self.rises[k + 1])
+
+    def split_at(self, when):
+        """Smallest bit-line split over the bits at time when."""
+        return min(abs(self.at(f'v(xmacro.bl{bit})', when) - self.at(f'v(xmacro.blb{bit})', when))
                    for bit in range(BITS))
 
     def flag_errors(self, k, answer, words=range(WORDS)):
@@ -144,11 +145,11 @@ def read_figures(run, cycles, answers, ranges):
         if answer['kind'] != 'read':
             continue
         errors += run.q_errors(k, answer['q'])
-        split = run.strobe_split(k)
-        if split is None:
+        strobe = run.strobe_edge(k)
+        if strobe is None:
             errors += 1
         else:
-            splits.append(split)
+            splits.append(run.split_at(strobe))
         if previous is not None:
             for bit in range(BITS):
                 new = (answer['q'] >> bit) & 1
@@ -212,11 +213,9 @@ def compact_figures(run, cycles, answers, ranges):
         if answer['kind'] != 'compact':
             continue
         errors += run.memory_errors(k, answer['memory'])
-        split = run.strobe_split(k)
-        if split is not None:
-            splits.append(split)
-        strobe = first_crossing(run.time, run.vector('v(xmacro.strobe)'), run.half, 1,
-                                run.falls[k], run.rises[k + 1])
+        strobe = run.strobe_edge(k)
+        if strobe is not None:
+            splits.append(run.split_at(strobe))
         valid = []
         for bit in range(BITS):
             split = np.abs(run.vector(f'v(xmacro.bl{bit})') - run.vector(f'v(xmacro.blb{bit})'))
