@@ -28,16 +28,30 @@ build/spice/carm_core.spice: spice/carm_row.sp spice/carm_core.sp
 	cat $^ > $@
 
 # LAYOUT
+# One script a drawn block. carm_column.py stacks carm_prewr on carm_sense and puts
+# eight columns under the core, for the pictures only: nothing signs off that
+# assembly yet.
+DRAWN = carm_core carm_prewr carm_sense
 .PHONY: layout
-layout: build/layout/carm_core.gds
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/carm_column.gds
 
-build/layout/carm_core.gds: layout/carm_core.py
+build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/carm_core.py $@
+	$(PYTHON_EXE) $< $@
 
-# The committed picture of the drawn core
+build/layout/carm_column.gds: layout/carm_column.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/carm_column.py build/layout/carm_prewr.gds build/layout/carm_sense.gds \
+		build/layout/carm_core.gds $@ build/layout/carm_core_column.gds
+
+# The committed pictures of the drawn blocks
 doc/carm_core.png: build/layout/carm_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/carm_column.png: build/layout/carm_column.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 300
+
+doc/carm_core_column.png: build/layout/carm_column.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/carm_core_column.gds $@ 600
 
 # BENCH STIMULI
 stimuli: $(STIMULI)

@@ -263,6 +263,9 @@ def handover_figures(run, cycles, answers, ranges):
             errors += run.q_errors(k, answer['q'])
         if answer['kind'] == 'search':
             errors += run.flag_errors(k, answer)
+            # MATCH is held through an operation that is not a search
+            if k + 1 < len(answers) and answers[k + 1]['kind'] != 'search':
+                errors += run.flag_errors(k + 1, answer)
     last = len(answers) - 1
     errors += run.memory_errors(last, answers[last]['memory'])
     return {'errors': errors}

@@ -23,6 +23,7 @@ from snm import QB_TO_Q, Q_TO_QB, butterfly_snm, read_curve  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / 'doc'
 MACRO = 'signoff/sukmatch.toml'
+SENSE = 'signoff/carm_sense.toml'
 BLOCKS = 'benches/blocks/blocks.toml'
 LIMITS = ROOT / 'signoff' / 'sukmatch.limits.toml'
 CORNERS = ('tt', 'ss_cold', 'ff_hot', 'sf_cold', 'fs_hot')
@@ -57,7 +58,7 @@ def planned_runs(with_corners=True):
     runs += [Run('read_tt', MACRO, 'read', ('--corner', 'tt')),
              Run('compact_tt', MACRO, 'compact', ('--corner', 'tt'))]
     runs += [Run(f'snm_{corner}', MACRO, 'snm', ('--corner', corner)) for corner in LOW_SUPPLY]
-    runs += [Run(f'sense_{SENSE_CORNER}', MACRO, 'sense',
+    runs += [Run(f'sense_{SENSE_CORNER}', SENSE, 'sense',
                  ('--corner', SENSE_CORNER, '--samples', str(SENSE_SAMPLES))),
              Run('energy_tt', BLOCKS, 'energy', ('--corner', 'tt'))]
     return runs

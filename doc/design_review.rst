@@ -18,8 +18,6 @@ built, and are in the fourth table.
 
 A review of the extracted landing found D1 to D5, and a review of the plan for
 the guards and the drawn periphery found E1 to E5. They are in the fifth table.
-E1, the search energy of the drawn periphery, belongs to the drawing of the
-column and has no line yet.
 
 First review
 ------------
@@ -331,6 +329,18 @@ Extracted landing and guards
      - The macro samples its inputs at CLK fall, where E starts. The datasheet
        gives both figures from the launching rising edge as well.
      - none beyond the rows.
+   * - E1
+     - Drawing the periphery adds bit-line, control and MATCH wire that the
+       estimates leave out, and pushes search energy over 6 pJ.
+     - serious
+     - The flag latches stay open across back-to-back searches and SEN waits
+       for the bit-line ground to let go, before the column is drawn. The
+       column is drawn with its extraction in every macro bench, and each fF
+       it adds is budgeted in the design notes. MATCH pins go on the
+       match-sense edge.
+     - rows ``search_energy_margin`` and ``search_energy_masked_margin``
+       (at most 5.4 pJ at tt), the fF budget in the design notes, and
+       ``make energy`` before and after.
    * - E2
      - One latched COMPACT with many XSEL bits set opens many word lines at D2
        against one write driver a column at power-up.

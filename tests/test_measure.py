@@ -206,6 +206,31 @@ def test_missing_vector_fails():
         check.read_figures(check.Run(waves, cycles), cycles, [{'kind': 'read', 'q': 0}] * 2, {})
 
 
+# MATCH HELD THROUGH A READ
+def handover_waves(drop):
+    """A search that matches word 0 only, then a read of 0x00; MATCH0 falls 2 ns into the read if drop."""
+    waves = {'time': TIME, 'v(clk)': clock(3), 'v(vddm)': np.full(TIME.size, SUPPLY)}
+    read_start = START + PERIOD
+    waves['v(match0)'] = ramp([(0, SUPPLY), (read_start + 2e-9, SUPPLY), (read_start + 2.1e-9, 0 if drop else SUPPLY)])
+    for word in range(1, 16):
+        waves[f'v(match{word})'] = np.zeros(TIME.size)
+    for bit in range(8):
+        waves[f'v(q{bit})'] = np.zeros(TIME.size)
+        for word in range(16):
+            waves[f'v({check.cell_node(word, bit, "q")})'] = np.zeros(TIME.size)
+    return waves
+
+
+@pytest.mark.parametrize('drop, errors', [(False, 0), (True, 1)])
+def test_handover_counts_a_flag_lost_in_the_next_read(drop, errors):
+    words = [0] * 16
+    cycles = [('search', 0, 0), ('read', 3)]
+    answers = check.expected(words, cycles)
+    answers[0]['match'] = [1] + [0] * 15
+    run = check.Run(handover_waves(drop), cycles)
+    assert check.handover_figures(run, cycles, answers, {})['errors'] == errors
+
+
 # COMPACT WORD-LINE CLOSING
 def compact_waves(closing):
     """One compact of word 1 into word 0, all words 0; WL(0) is below 10% closing after the next rise."""

@@ -49,14 +49,14 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 | carm_cell | 6T latch with a 4T XOR pull-down onto the match line, drawn point-symmetric at 5.2 by 3.0 um |
 | carm_mlsense | match-line precharge, clocked sense inverter, flag latch, MATCH driver, drawn to the row height |
 | carm_core | 16 rows of 8 carm_cell with one carm_mlsense each, drawn by `layout/carm_core.py` (picture in `doc/carm_core.png`) |
-| carm_prewr | D and M latches, precharge and equaliser, grounding for mask and search hand-over, predrivers and line drivers, write-back select |
-| carm_sense | two NMOS-input current-mirror preamplifiers, a latch on their outputs strobed at D1, SR hold latch, Q and write-back drivers |
+| carm_prewr | D and M latches, precharge and equaliser, grounding for mask and search hand-over, predrivers and line drivers, write-back select, drawn at the 5.2 um column pitch by `layout/carm_prewr.py` |
+| carm_sense | two NMOS-input current-mirror preamplifiers, a latch on their outputs strobed at D1, SR hold latch, Q and write-back drivers, drawn at the column pitch by `layout/carm_sense.py` with matched rows and the two preamplifiers mirrored about the column's centre |
 | carm_predec | address latches, two 2-to-4 predecoders |
 | carm_wldrv | XSEL latch, WL = WLEN·DEC + DW·XSEL, driver |
 | carm_replica | replica word line, which falls after the later of WLEN and DW, and replica bit line, with their detectors |
 | carm_timing | op latches cleared by RST_B, phase gating of CLK, enables, D2 chain |
 
-Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core is drawn, and every macro bench simulates its capacitance-only extraction. The levels that are not drawn carry estimated wire loads (`spice/carm_macro_loads.sp`).
+Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core and the column (carm_prewr stacked on carm_sense under each bit-line pair) are drawn, and every macro bench simulates their capacitance-only extractions. `layout/carm_column.py` stacks the two column blocks and puts eight columns under the core for the pictures (`doc/carm_column.png`, `doc/carm_core_column.png`); nothing signs off that assembly yet. carm_timing, carm_replica, carm_predec and carm_wldrv are schematics with estimated wire loads (`spice/carm_macro_loads.sp`).
 
 The controller is `rtl/sukmatch_ctrl.sv`, with its command and response codes in the package `rtl/sukmatch_pkg.sv`, which the RTL and every testbench import. A command code that it does not know is answered RSP_ERROR and changes nothing. `model/carm_macro_model.sv` is the real-number model of carm_macro, with the macro's pins and timing, and `tb/carm_macro_beh.sv` a cycle-level behavioural model with the same pins. The logic bench and the reset test run the controller around the behavioural model, because it has no analog parameters, so a failure there is always the controller's. The controller runs around the real-number model in the cocotb traffic of the model bench, at every corner with that corner's parameters. The datasheet is `doc/datasheet.md`.
 
@@ -127,7 +127,7 @@ Each is a patch that signoff applies to a copy, and each turns a passing item in
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and `signoff/carm_core.toml` (the drawn core, kind analog). In the macro's configuration every row's status reads "met on the schematic", because the macro's top is the hand-written SPICE of `spice/` and the other leaf blocks are schematics. The macro benches nevertheless simulate the drawn core's capacitance-only extraction, which the run's `cells.spice` shows for carm_core, so the search, read, compact, handover and system figures are of the extracted core, and the tables say so. Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
+The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and on one configuration of kind analog for each drawn block: `signoff/carm_core.toml` (the core, with its search time), `signoff/carm_prewr.toml` (the column driver, with the search-line rise at the far end of a 50 fF line) and `signoff/carm_sense.toml` (the sense stage, with its offset over 30 samples). Each of these needs zero DRC errors in KLayout and Magic and an LVS match. In the macro's configuration every row's status reads "met on the schematic", because the macro's top is the hand-written SPICE of `spice/` and the other leaf blocks are schematics. The macro benches nevertheless simulate the drawn core's and column's capacitance-only extractions, which the run's `cells.spice` shows for carm_core, carm_prewr and carm_sense, so the search, read, compact, handover, system and model figures are of the extracted core and column, and the tables say so. Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
 
 ## Running
 
@@ -162,6 +162,21 @@ The last whole CI run (commit b1df091, on a clean clone with an empty HOME) took
 | fault mirror_length | the sense bench on a patched copy, sense_latch | 50 | 55 | 72 | 72 | 75 | | 5.4 | |
 
 The logic bench, the reset test and the logic fault take seconds, and the core configuration (signoff/carm_core.toml: DRC, LVS and extraction in 11 s, its bench at three corners in 56 s) about a minute. The whole run is within the budget of 200 CPU minutes. The run before these changes, on 1c1b956, took 165.6 CPU minutes. The budget below expected about 9 minutes more, and the difference lies within the 5 to 30% by which single runs vary with what else shares the machine's cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
+
+### CPU budget of the drawn column
+
+Before the layout keys of carm_prewr and carm_sense were committed, one search run at ss_cold with both extractions took 337 s of user and 5 s of system CPU and 2.56 GB (working tree before the commit, with three other runs on the machine), against 270 s in the whole run on b1df091, 27% more. Single runs with the first drawn column gave 25 to 40% more at the other macro benches. The budget below scales every macro bench and the model's fault by 1.27, and adds the two block configurations:
+
+| item | runs in CI | CPU minutes on b1df091 | CPU minutes budgeted |
+|---|---|---|---|
+| search, read, compact, handover, system, model, fault stack_length | 60 | 144.9 | 184 |
+| sense bench, now only in signoff/carm_sense.toml | 180 samples | 6.3 | 6.3 |
+| fault mirror_length, now caught by LVS | 1 | 5.4 | under 0.5 |
+| signoff/carm_prewr.toml: DRC, LVS, prewr_drive at five corners, fault driver_width | 11 | none | under 1 |
+| the rest: snm, write, flow, logic, signoff/carm_core.toml | | 8.5 | 8.5 |
+| whole run | | 165.3 | about 200 |
+
+That puts the whole run at the budget of 200 CPU minutes before it was run.
 
 ### CPU budget of the power-up, offset and model changes
 
