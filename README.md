@@ -66,10 +66,10 @@ The controller is `rtl/sukmatch_ctrl.sv`, with its command and response codes in
 |---|---|---|
 | READ | bit lines precharged | WL(A) rises, preamplifiers on, latch strobed from the replica bit line |
 | WRITE | bit lines precharged | drivers drive D, WL(A) rises |
-| SEARCH | lines grounded, match lines precharged, flag latches opened | key released onto the lines, masked columns stay grounded |
+| SEARCH | lines grounded, match lines precharged, flag latches open, and they stay open from one search to the next | key released onto the lines once their ground lets go, masked columns stay grounded |
 | COMPACT | bit lines precharged | WL(N-1) rises, the sensed value drives the lines, DW raises WL(X) |
 
-The controller launches each operation on the rising edge of CLK, and the macro latches its inputs until the falling edge. The falling edge starts E, so search time and read access are measured from CLK fall: search time to the falling 50% crossing of MATCH of a word that misses in one bit, read access to the slowest Q bit at 50%. MATCH and Q are captured on the next rising edge, the sense instant.
+In an operation that follows a search, the bit-line precharge waits for the flag latches to close, so MATCH holds through it. The controller launches each operation on the rising edge of CLK, and the macro latches its inputs until the falling edge. The falling edge starts E, so search time and read access are measured from CLK fall: search time to the falling 50% crossing of MATCH of a word that misses in one bit, read access to the slowest Q bit at 50%. MATCH and Q are captured on the next rising edge, the sense instant.
 
 At power-up the op latches can hold any state, and with CLK low they stay closed. RST_B, held low by the system reset while the supply ramps, clears them whether or not the clock runs, so no word line, driver or search line is enabled until the first P after its release loads an operation. The read bench powers the macro up this way with CLK held low for 20 ns and every op latch and XSEL latch set, and holds the supply current there to at most twice that of the idle macro (row powerup_current).
 
@@ -87,7 +87,7 @@ At power-up the op latches can hold any state, and with CLK low they stay closed
 
 ## Results
 
-The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on b1df091. In short, every binding row of the specification and every row of the project is met at the five corners, the macro rows on the extracted core and the mismatch rows on the schematic cell and sense stage. That includes the power-up with CLK held low (at most 1.02 times the idle current, at ff_hot), the WL(X) hand-over (at least 0.33 ns, at ff_hot), the sense offset (sigma at most 21.5 mV, at ff_hot), the split at STROBE (at least 1.11 V, at fs_hot), the model against the transistors on four figures (at most 7.7%, the read split at ss_cold) and the random traffic on the model (no wrong response at any corner). The stretch row compact_200mhz is missed at ss_cold (38 bits), sf_cold (32) and fs_hot (20) and gates nothing.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on CICOMMIT. In short, every binding row of the specification is met at the five corners with the core and the column drawn and extracted, and every row of the project but one: search_energy_margin, which keeps 10% of the 6 pJ for the periphery still to be drawn, gives 5.73 pJ against 5.4 pJ and stands in `signoff/pending` with its three attempts (the locked search_energy holds). The search time is at most 2.15 ns and read access 1.97 ns (ss_cold), the power-up with CLK held low at most 1.02 times the idle current (ff_hot), the WL(X) hand-over at least 0.35 ns (ff_hot), the split at STROBE at least 0.977 V (fs_hot), the drawn sense stage's offset sigma at most SENSEWORST mV (SENSECORNER), the column's BL and BLB wire 0.26% apart, the model within 7.8% of the transistors on four figures (the read split at fs_hot), and the random traffic on the model gives no wrong response at any corner. The stretch rows are missed: compact_200mhz at ss_cold (150 bits), sf_cold (38) and fs_hot (32), and search_time_2ns at ss_cold (2.15 ns); they gate nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -99,12 +99,12 @@ The figures of every row at every corner, with their limits, where each comes fr
 
 | row | limit | worst | where |
 |---|---|---|---|
-| search_time | at most 3.0 ns | 1.60 ns | ss_cold |
-| match_level | at least 0.8 VDD | 1.04 VDD | fs_hot |
-| read_access | at most 4.0 ns | 1.83 ns | ss_cold |
+| search_time | at most 3.0 ns | 2.15 ns | ss_cold |
+| match_level | at least 0.8 VDD | 1.05 VDD | ss_cold |
+| read_access | at most 4.0 ns | 1.97 ns | ss_cold |
 | read_snm, mean minus 3 sigma | at least 120 mV | 299 mV | sf_cold |
-| search_energy | at most 6.0 pJ | 5.72 pJ | tt |
-| agreement | at most 15% | 3.86% | sf_cold |
+| search_energy | at most 6.0 pJ | 5.73 pJ | tt |
+| agreement | at most 15% | 3.76% | sf_cold |
 
 The match line of a full match ends above the supply. The core bench at tt shows why: the line sits at 0.999 VDD at the end of precharge, rises to 1.028 VDD as PCHML_B turns the precharge device off and couples through its gate-drain overlap, and stands at 1.072 VDD at the sense instant after the eight search lines that cross it on met2 have risen during evaluation.
 
@@ -122,12 +122,13 @@ Each is a patch that signoff applies to a copy, and each turns a passing item in
 |---|---|---|
 | tests/faults/ml_gap.patch | the ML segment of the drawn cell stops 0.15 um short | lvs of signoff/carm_core.toml |
 | tests/faults/stack_length.patch | the four XOR stack devices of the carm_cell schematic at L 0.5 um, the drawn core unchanged | row agreement: the model's block runs see the schematic, the macro the drawn core |
-| tests/faults/mirror_length.patch | the mirror PMOS of carm_sense back at L 0.3 um | row sense_latch at sf_cold |
+| tests/faults/mirror_length.patch | the mirror PMOS of the carm_sense schematic back at L 0.3 um, the drawing unchanged | lvs of signoff/carm_sense.toml |
+| tests/faults/driver_width.patch | both line-driver pull-ups of carm_prewr at half width, drawn and in the schematic alike | row prewr_line_rise at ss_cold and sf_cold, signoff/carm_prewr.toml |
 | tests/faults/priority_high.patch | the controller reports the highest matching address first | row logic_bench |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and on one configuration of kind analog for each drawn block: `signoff/carm_core.toml` (the core, with its search time), `signoff/carm_prewr.toml` (the column driver, with the search-line rise at the far end of a 50 fF line) and `signoff/carm_sense.toml` (the sense stage, with its offset over 30 samples). Each of these needs zero DRC errors in KLayout and Magic and an LVS match. In the macro's configuration every row's status reads "met on the schematic", because the macro's top is the hand-written SPICE of `spice/` and the other leaf blocks are schematics. The macro benches nevertheless simulate the drawn core's and column's capacitance-only extractions, which the run's `cells.spice` shows for carm_core, carm_prewr and carm_sense, so the search, read, compact, handover, system and model figures are of the extracted core and column, and the tables say so. Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. Both end SIGNOFF PASS. `signoff/pending` is empty, and CI prints it before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
+The project needs `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of a configuration at every corner, and only SIGNOFF PASS, its last line, is signed off. CI runs it on `signoff/sukmatch.toml` (the macro, kind models) and on one configuration of kind analog for each drawn block: `signoff/carm_core.toml` (the core, with its search time), `signoff/carm_prewr.toml` (the column driver, with the search-line rise at the far end of a 50 fF line) and `signoff/carm_sense.toml` (the sense stage, with its offset over 30 samples). Each of these needs zero DRC errors in KLayout and Magic and an LVS match. In the macro's configuration every row's status reads "met on the schematic", because the macro's top is the hand-written SPICE of `spice/` and the other leaf blocks are schematics. The macro benches nevertheless simulate the drawn core's and column's capacitance-only extractions, which the run's `cells.spice` shows for carm_core, carm_prewr and carm_sense, so the search, read, compact, handover, system and model figures are of the extracted core and column, and the tables say so. Each run writes `build/signoff/NAME/report.json` and `build/signoff/NAME/spec/table.md` with every figure. carm_core, carm_prewr and carm_sense end SIGNOFF PASS, and sukmatch ends SIGNOFF OPEN: its one failing item, search_energy_margin, is listed in `signoff/pending`, which CI prints before and after the runs. `.ci/run` exits 0 on SIGNOFF PASS or OPEN and 1 on FAIL.
 
 ## Running
 
@@ -138,7 +139,7 @@ python3 -m pip install -r requirements.txt && make all && signoff sim signoff/su
 make test
 ```
 
-`make all` builds the netlists, the core's layout, the bench stimuli and the controller. `make test` runs the Python tests in `tests/`: the waveform measurements, the case files and the stimulus generator, the model's parameter extraction and the model in Icarus, the Python reference of the CARM, the energy split, the core bench helpers, the read-margin measurement, the crossings and the figures. They run no circuit simulation. The logic has its own targets: `make logic-bench` runs the self-checking bench of the controller around the behavioural macro, `make logic-reset` the reset test in Icarus, which fails on any unknown output, `make logic-system` the system scenario in Icarus alone (once with the behavioural macro and once with a constant one), and `make cosim` builds the controller image that the system bench runs in ngspice's d_cosim. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. `make traffic` and `make traffic-long` run the cocotb traffic on the model at its default parameters, `make noise` the noise estimate of the sense preamplifier, and `make figures` the runs and plots of the datasheet (matplotlib must be installed, `python3 -m pip install matplotlib`). The stored words and operation sequences of the macro benches are in `tests/cases/`.
+`make all` builds the netlists, the layouts of the core and the column, the bench stimuli and the controller. `make test` runs the Python tests in `tests/`: the waveform measurements, the case files and the stimulus generator, the model's parameter extraction and the model in Icarus, the Python reference of the CARM, the energy split, the core bench helpers, the column's bit-line balance, the read-margin measurement, the crossings and the figures. They run no circuit simulation. The logic has its own targets: `make logic-bench` runs the self-checking bench of the controller around the behavioural macro, `make logic-reset` the reset test in Icarus, which fails on any unknown output, `make logic-system` the system scenario in Icarus alone (once with the behavioural macro and once with a constant one), and `make cosim` builds the controller image that the system bench runs in ngspice's d_cosim. `make blocks` runs the block benches in `benches/blocks/` at the five corners, `make energy` splits the search energy by block, and `make crossings` runs the crossings. `make traffic` and `make traffic-long` run the cocotb traffic on the model at its default parameters, `make noise` the noise estimate of the sense preamplifier, and `make figures` the runs and plots of the datasheet (matplotlib must be installed, `python3 -m pip install matplotlib`). The stored words and operation sequences of the macro benches are in `tests/cases/`.
 
 CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python packages of `requirements.txt` (numpy, pytest and cocotb 2.1.0) and checks for xschem, ngspice, iverilog, vvp, verilator, yosys, openroad, magic, netgen, klayout and signoff, with $PDK_ROOT holding sky130A. A macro run holds about 2.5 GB of memory, so `.ci/run` runs `signoff run -j N` with N the free memory divided by 3 GB, at most the number of cores. A machine needs about 3 GB free for each parallel run and 3 GB at the least, which runs the benches one at a time.
 

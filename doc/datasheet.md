@@ -20,6 +20,7 @@ These notes are for an integrator. Every figure names the run that made it. Wher
                                                  | 16 x 8 carm_cell     |==> MATCH[15:0]
  D[7:0] M[7:0] -> carm_prewr x8 <==BL BLB==>     | 16 carm_mlsense      |
                   carm_sense x8 -------> Q[7:0]  +----------------------+
+                  (column drawn)
                   (write-back to carm_prewr for the delayed write)
                          ^ Q, MATCH        | OP, A, XSEL, D, M
                          +-- sukmatch_ctrl (sky130_fd_sc_hd) --+
@@ -29,6 +30,10 @@ These notes are for an integrator. Every figure names the run that made it. Wher
 The cell is a 6T latch with a 4T XOR pull-down onto a precharged, wired-AND match line. Bit lines double as search lines. The sense stage is a pair of current-mirror preamplifiers with a strobed latch and a hold latch. The drawn core (doc/carm_core.png) is 50.9 by 50.1 um, with cells of 5.2 by 3.0 um.
 
 ![drawn core](carm_core.png)
+
+The column under each bit-line pair is drawn too: carm_prewr (18.8 um high) over carm_sense (25.0 um), 5.2 um wide at the cell pitch, with BL and BLB running straight through on met2 (doc/carm_column.png). In the sense stage the input pair, the mirror pair and the latch cross-couple are matched rows with a dummy at each end, and the two preamplifiers are mirror images about the column's centre, so BL and BLB see the same load: 8.24 and 8.26 fF of wire through the column. doc/carm_core_column.png shows eight columns 1 um under the core, an assembly for the picture only. Every macro figure below simulates the capacitance-only extractions of the core and the column; carm_timing, carm_replica, carm_predec and carm_wldrv are schematics with estimated wire loads.
+
+![core over eight columns](carm_core_column.png)
 
 ## Pins of carm_macro
 
@@ -44,7 +49,7 @@ Pin loads are the block inputs that each pin drives, with its input latch open, 
 | D[7:0] | in | write data or search key | 8.32 / 7.72 |
 | M[7:0] | in | search mask, 1 masks a bit | 4.79 / 4.54 |
 | Q[7:0] | out | read data, held through the next P | drives 10 fF |
-| MATCH[15:0] | out | match flags, held through the next P of a non-search | drives 10 fF |
+| MATCH[15:0] | out | match flags, held through an operation that is not a search; in the P of a search they are reset high, after a dip low when that search follows another operation | drives 10 fF |
 | VDD, VSS | | 1.62 to 1.98 V | |
 
 ## Operation
@@ -55,7 +60,7 @@ The cycle is 10 ns. P (precharge) is the high phase and E (evaluate) the low pha
 |---|---|---|
 | READ | bit lines precharged | WL(A) rises, preamplifiers on, latch strobed at D1 from the replica bit line |
 | WRITE | bit lines precharged | the drivers drive D, WL(A) rises |
-| SEARCH | lines grounded, match lines precharged, flag latches opened | key released onto the lines, masked columns stay grounded, missing words pull MATCH low |
+| SEARCH | lines grounded, match lines precharged, flag latches open (they stay open from one search to the next) | key released onto the lines once their ground lets go, masked columns stay grounded, missing words pull MATCH low |
 | COMPACT | bit lines precharged | WL(N-1) rises, the latched value drives the lines full swing, DW raises WL(X) at D2 |
 
 Timing against CLK at tt and at the slowest corner. The block delays come from the block runs of the model bench, and the search time and read access from the search and read benches, all in the whole CI run.
@@ -78,18 +83,18 @@ COMPACT WL(N-1) ______________________________/''''''''''''''''''''''\__
 
 | interval, after CLK fall unless named | tt, ns | slowest, ns (corner) |
 |---|---|---|
-| CLK rise to MATCH high in a search's P (t_flag_open) | 2.50 | 3.79 (ss_cold) |
-| SEN at the line drivers (t_search_enable) | 0.304 | 0.456 (ss_cold) |
-| search line at 50% after SEN (t_search_line) | 0.297 | 0.459 (ss_cold) |
-| MATCH of a one-bit miss at 50% (search time) | 1.02 | 1.60 (ss_cold) |
-| the same from the launching rising edge | 6.02 | 6.60 (ss_cold) |
+| CLK rise to MATCH high in a search's P after a read (t_flag_open) | 2.29 | 3.44 (ss_cold) |
+| SEN at the line drivers (t_search_enable) | 0.621 | 0.937 (ss_cold) |
+| search line at 50% after SEN (t_search_line) | 0.332 | 0.514 (ss_cold) |
+| MATCH of a one-bit miss at 50% (search time) | 1.38 | 2.15 (ss_cold) |
+| the same from the launching rising edge | 6.38 | 7.15 (ss_cold) |
 | WL(A) at 50% (t_word_line) | 0.476 | 0.708 (ss_cold) |
-| STROBE, D1 (t_strobe) | 0.902 | 1.35 (ss_cold) |
-| Q at 50% (read access) | 1.22 | 1.83 (ss_cold) |
-| the same from the launching rising edge | 6.22 | 6.83 (ss_cold) |
-| DW, D2 (t_delayed_write) | 1.59 | 2.41 (ss_cold) |
+| STROBE, D1 (t_strobe) | 0.911 | 1.37 (ss_cold) |
+| Q at 50% (read access) | 1.30 | 1.97 (ss_cold) |
+| the same from the launching rising edge | 6.30 | 6.97 (ss_cold) |
+| DW, D2 (t_delayed_write) | 1.65 | 2.52 (ss_cold) |
 
-The controller launches each operation on the rising edge, and the macro samples it at the falling edge 5.0 ns later, where E starts, so search time and read access are specified from CLK fall and given here from the launching rising edge as well, 5.0 ns more at 100 MHz. The block delays now come from a path run that carries all sixteen word-line drivers and match senses, which is why t_word_line, t_strobe and t_flag_open are longer than in the run on 1c1b956 with one of each; the macro's own figures (search time, read access) did not move.
+The controller launches each operation on the rising edge, and the macro samples it at the falling edge 5.0 ns later, where E starts, so search time and read access are specified from CLK fall and given here from the launching rising edge as well, 5.0 ns more at 100 MHz. SEN now waits for the bit-line ground to let go, which put t_search_enable at 0.621 ns against 0.304 ns in the run on b1df091, and the drawn column's extraction slows the search line and the sense stage, so the search time went from 1.02 to 1.38 ns at tt and from 1.60 to 2.15 ns at ss_cold, and read access from 1.22 to 1.30 ns and from 1.83 to 1.97 ns.
 
 WL(X) of a compact closes after the next rising edge. P starts only when the replica word line is low, and that line now falls after the later of WLEN and DW, so the lines are neither grounded nor precharged under an open word line: the first line edge of the next P follows WL(X) below 0.1 VDD by at least 0.33 ns (row wlx_guard, ff_hot).
 
@@ -105,7 +110,7 @@ The inputs are taken by latches that are open in P and close at the falling edge
 
 ### Output valid times
 
-MATCH is valid by the search time after the falling edge, at most 1.60 ns (ss_cold), and Q by the read access, at most 1.82 ns. Both hold until the next rising edge, the sense instant, 5 ns after the fall, and Q holds through the next P.
+MATCH is valid by the search time after the falling edge, at most 2.15 ns (ss_cold), and Q by the read access, at most 1.97 ns. Both hold until the next rising edge, the sense instant, 5 ns after the fall, and Q holds through the next P. MATCH holds through a following operation that is not a search, because that operation's bit-line precharge waits for the flag latches to close (the handover bench counts a flag that moves there as an error). In the P of a search MATCH is reset high, and where the search follows another operation every MATCH first dips low, from about 1.45 to 2.3 ns after the rising edge at tt, since the flags read match lines that the other operation discharged. Nothing should sample MATCH in P.
 
 ## Supply, temperature and simulation resources
 
@@ -166,14 +171,14 @@ Figures are from the whole CI run on b1df091. "extracted" is the macro with the 
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | bench |
 |---|---|---|---|---|---|---|---|---|
-| search_time, ns | at most 3.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
-| miss_level, VDD | at most 0.3 | 2.8e-06 | 2.3e-06 | 1.0e-04 | 1.8e-06 | 6.5e-05 | extracted | search |
-| match_level, VDD | at least 0.8 | 1.04 | 1.04 | 1.04 | 1.05 | 1.04 | extracted | search |
-| read_access, ns | at most 4.0 | 1.22 | 1.83 | 0.938 | 1.55 | 1.52 | extracted | read |
+| search_time, ns | at most 3.0 | 1.38 | 2.15 | 1.03 | 1.80 | 1.73 | extracted | search |
+| miss_level, VDD | at most 0.3 | 2.9e-06 | 2.9e-06 | 1.0e-04 | 2.0e-06 | 6.6e-05 | extracted | search |
+| match_level, VDD | at least 0.8 | 1.05 | 1.05 | 1.05 | 1.05 | 1.05 | extracted | search |
+| read_access, ns | at most 4.0 | 1.30 | 1.97 | 0.997 | 1.67 | 1.61 | extracted | read |
 | compact_copy, bits | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | compact |
 | read_snm, mV, mean minus 3 sigma | at least 120 | | 378 | | 299 | 374 | schematic cell | snm |
-| search_energy, pJ | at most 6.0 | 5.72 | | | | | extracted | search |
-| agreement, % | at most 15 | 0.33 | 3.03 | 1.03 | 3.86 | 2.26 | model against extracted | model |
+| search_energy, pJ | at most 6.0 | 5.73 | | | | | extracted | search |
+| agreement, % | at most 15 | 0.91 | 2.95 | 1.12 | 3.76 | 1.94 | model against extracted | model |
 | function_tt, errors | at most 0 | 0 | | | | | extracted, controller in co-simulation | system |
 | function, errors | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted, controller in co-simulation | system |
 | logic_bench, failures | at most 0 | 0 | | | | | logic, behavioural macro | logic |
@@ -181,10 +186,10 @@ Figures are from the whole CI run on b1df091. "extracted" is the macro with the 
 | route_violations | at most 0 | 0 | | | | | stock flow | flow |
 | setup_slack, ns | at least 0 | 0.919 | | | | | stock flow, worst of slow and fast | flow |
 | hold_slack, ns | at least 0 | 0.155 | | | | | stock flow, worst of slow and fast | flow |
-| compact_200mhz, bits (stretch) | at most 0 | 0 | 38 | 0 | 32 | 20 | extracted | compact |
-| search_time_2ns, ns (stretch) | at most 2.0 | 1.02 | 1.60 | 0.763 | 1.33 | 1.27 | extracted | search |
+| compact_200mhz, bits (stretch) | at most 0 | 0 | 150 | 0 | 38 | 32 | extracted | compact |
+| search_time_2ns, ns (stretch) | at most 2.0 | 1.38 | 2.15 | 1.03 | 1.80 | 1.73 | extracted | search |
 
-The model's one-bit miss against the transistors' in the model bench's masked search: 1.010 against 1.013 ns at tt, 1.540 against 1.588 at ss_cold, 0.747 against 0.755 at ff_hot, 1.266 against 1.317 at sf_cold and 1.234 against 1.263 at fs_hot. No model parameter is solved from a compared time, so the agreement is a prediction. The logic and flow rows run at no transistor corner and are entered under tt. The stretch row compact_200mhz is missed at three corners and gates nothing; P now also waits for WL(X) to close, which costs the 200 MHz cycle at sf_cold and fs_hot more than before (24 and 12 bits on 1c1b956).
+The model's one-bit miss against the transistors' in the model bench's masked search: 1.362 against 1.375 ns at tt, 2.083 against 2.146 at ss_cold, 1.013 against 1.024 at ff_hot, 1.728 against 1.796 at sf_cold and 1.689 against 1.722 at fs_hot. No model parameter is solved from a compared time, so the agreement is a prediction. The logic and flow rows run at no transistor corner and are entered under tt. The stretch rows gate nothing. compact_200mhz is missed at ss_cold, sf_cold and fs_hot, with 150, 38 and 32 wrong bits against 38, 32 and 20 on b1df091, since the drawn column slows the 2.5 ns P of a 200 MHz cycle. search_time_2ns is missed at ss_cold, 2.15 ns.
 
 Rows of the project:
 
@@ -196,21 +201,24 @@ Rows of the project:
 | write_margin, VDD, mean minus 3 sigma | bit-line write margin of one cell | at least 0.1 | | | | | 0.123 | schematic cell |
 | read_snm_sf_hot, mV, mean minus 3 sigma | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | schematic cell |
 | search_flags, flags | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| search_energy_masked, pJ | energy per search with four columns masked | at most 6.0 | 4.92 | | | | | extracted |
-| search_history, % | search after a write and a read against after a matched search | at most 10 | 0.20 | 0.20 | 0.19 | 0.25 | 0.11 | extracted |
+| search_energy_masked, pJ | energy per search with four columns masked | at most 6.0 | 4.88 | | | | | extracted |
+| search_history, % | search after a write and a read against after a matched search | at most 10 | 0.07 | 0.09 | 0.03 | 0.08 | 0.02 | extracted |
 | read_values, bits | wrong Q bits of the read bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| powerup_current, x idle | supply current held low from power-up in the worst latched state with RST_B asserted, against the idle macro | at most 2 | 0.62 | 0.48 | 1.02 | 0.48 | 0.96 | extracted |
+| powerup_current, x idle | supply current held low from power-up in the worst latched state with RST_B asserted, against the idle macro | at most 2 | 0.91 | 0.82 | 1.02 | 0.79 | 0.98 | extracted |
 | powerup_cycles, errors | wrong flags, stored bits and first Q after the power-up hold | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| read_split, V | least bit-line split at STROBE over every read | at least 0.15 | 1.45 | 1.38 | 1.55 | 1.45 | 1.11 | extracted |
-| compact_split, V | least bit-line split at STROBE over every compact | at least 0.15 | 1.45 | 1.38 | 1.55 | 1.45 | 1.11 | extracted |
-| wlx_guard, ns | WL(X) below 0.1 VDD to the next P's first line edge | at least 0.1 | 0.431 | 0.638 | 0.334 | 0.543 | 0.545 | extracted |
+| read_split, V | least bit-line split at STROBE over every read | at least 0.15 | 1.32 | 1.29 | 1.42 | 1.39 | 0.977 | extracted |
+| compact_split, V | least bit-line split at STROBE over every compact | at least 0.15 | 1.32 | 1.28 | 1.42 | 1.39 | 0.978 | extracted |
+| wlx_guard, ns | WL(X) below 0.1 VDD to the next P's first line edge | at least 0.1 | 0.456 | 0.672 | 0.352 | 0.569 | 0.575 | extracted |
 | sense_offset, mV, sigma of 30 | input-referred offset of the sense stage | at most 25 | 14.6 | 12.6 | 21.5 | 19.6 | 12.1 | schematic sense stage |
 | sense_offset_ss_hot, mV, sigma of 30 | the same at ss, 1.62 V, 85 C | at most 25 | | 13.1 | | | | schematic sense stage |
-| compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.439 | 0.641 | 0.347 | 0.530 | 0.527 | extracted |
-| model_miss2, % | model against transistors, two-bit miss under a mask | at most 15 | 2.30 | 2.41 | 1.18 | 0.14 | 1.45 | model against extracted |
-| model_miss4, % | model against transistors, four-bit miss under a mask | at most 15 | 5.37 | 7.18 | 3.49 | 3.61 | 5.73 | model against extracted |
-| model_split, % | model against transistors, CLK fall to a 100 mV read split | at most 15 | 6.20 | 7.68 | 4.96 | 5.90 | 7.63 | model against extracted |
+| compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.482 | 0.710 | 0.385 | 0.600 | 0.567 | extracted |
+| model_miss2, % | model against transistors, two-bit miss under a mask | at most 15 | 1.20 | 1.19 | 0.17 | 0.94 | 0.81 | model against extracted |
+| model_miss4, % | model against transistors, four-bit miss under a mask | at most 15 | 3.28 | 4.52 | 1.72 | 1.60 | 3.67 | model against extracted |
+| model_split, % | model against transistors, CLK fall to a 100 mV read split | at most 15 | 6.34 | 7.77 | 5.40 | 6.38 | 7.80 | model against extracted |
 | model_traffic, responses | wrong or missing responses in 5,000 random commands on the controller around the model | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
+| search_energy_margin, pJ | search_energy with 10% kept for the periphery still to be drawn | at most 5.4 | 5.73, missed (pending) | | | | | extracted |
+| search_energy_masked_margin, pJ | search_energy_masked with the same 10% kept | at most 5.4 | 4.88 | | | | | extracted |
+| column_balance, % | BL against BLB wire through the drawn column | at most 1 | 0.26 | | | | | extraction |
 
 sense_latch_ss_hot and sense_offset_ss_hot are entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The sense offset is the DC balance of the two preamplifiers with their outputs held at half the supply, plus the latch's DC balance referred to the lines through the preamplifier's gain at the strobe (doc/design_notes.md). The least split at STROBE, 1.11 V at fs_hot, is more than 50 times the largest offset sigma, 21.5 mV at ff_hot. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
 
@@ -281,8 +289,8 @@ The design carries the 5 V CARM of "A Study on the Design of Content Addressable
 
 - A minimum setup and hold of the macro inputs against the falling edge, and the macro's behaviour with inputs that change during E.
 - Pin loads at corners other than tt, and the wire between a pin and its block.
-- The rest of the macro as drawn: only the core is laid out and extracted, the periphery carries estimated wire loads, and its layout, DRC and LVS do not exist.
-- Resistance of the core wiring (the extraction is capacitance only) and inductance.
+- The rest of the macro as drawn: the core and the column are laid out and extracted, and carm_timing, carm_replica, carm_predec and carm_wldrv carry estimated wire loads, with no layout, DRC or LVS. The column under the core (doc/carm_core_column.png) is an assembly for the picture: the stacked column passed the kit's KLayout deck, and nothing ran DRC or LVS on the columns under the core. D and M reach the column's bottom edge on met4 over carm_sense, and that wire is in no extraction.
+- Resistance of the core and column wiring (the extractions are capacitance only) and inductance.
 - Mismatch in the macro runs: mismatch is run on the cell (read and write margins) and the sense stage only, and the crossings are block benches.
 - Leakage and retention over time, power-up contents (the model starts from zeros), and supply noise or droop.
 - Power-up with a ramping supply: the power-up case starts at full supply with the latches set by .ic. RST_B's release was run only with CLK low, 1 ns before the first rising edge, and no recovery time against CLK was characterised.

@@ -58,6 +58,39 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   | total | 4.98 | 4.47 |
 
   The review estimated about 0.45 pJ more once the bit and match lines are extracted, which would have left 2% against the limit. In carm_prewr the line drivers went from 3.5 and 1.5 um to 2.0 and 1.0 um, their predriver inverters from 1.26/1.68 to 0.84/1.26 um, the predriver stacks from 1.0 to 0.7 um, and the grounding devices from 1.0 to 0.6 um with their gate from 0.84/1.26 to 0.42/0.84 um. The search time at tt went from 0.831 to 0.854 ns, 1.33 ns at ss_cold and 1.05 ns at fs_hot, and the compact, handover and read benches still pass at fs_hot and ss_cold (search bench at the three corners, schematic core without wire loads, 2026-12-23). The far end of a 50 fF line now reaches 50% 0.29 ns after SEN at tt and 0.42 ns at ss_cold (prewr_drive block run).
+- **Energy before the column was drawn.** The energy bench on 06837c6 split the 5.72 pJ of a search at tt as carm_core 2.68 pJ, carm_prewr 1.78 pJ, carm_timing 1.17 pJ, carm_wldrv 0.08 pJ and the rest 0.01 pJ. A copy of the search bench with a meter in the supply of each phase driver of carm_timing and of each device group of one carm_prewr found the timing block's share in FLAGEN (0.25 pJ), INLAT (0.25 pJ), PCHML_B (0.14 pJ), SEN (0.11 pJ), GND_BL (0.09 pJ) and its inner nodes (0.33 pJ). FLAGEN fell for about 0.5 ns at the start of every search's P, between CLK rising and the delayed GND_BL reopening the flag latches, so the line and the sixteen flagen_b inverters of the core toggled once a search.
+- **Flag latches held open across searches.** FLAGEN now follows the latched search operation, so it stays high through back-to-back searches and closes only when a P loads another operation. The delayed reopening existed to keep the flags from reading match lines that another operation had discharged. Now the flags read them in the P of a search that follows another operation, so every MATCH is low from about 1.45 to 2.3 ns after the rising edge at tt, until the match-line precharge resets it (search bench at tt, cycle 2). Nothing samples MATCH in P, and the datasheet never promised it. A non-search after a search must not disturb the held flags, so its bit-line precharge (PCH_B) now waits for FLAGEN to fall, through an inverter on the FLAGEN line and a third input of the PCH_B gate. A copy without that wait also held MATCH through a write, a compact and a read after a search at tt, ff_hot and ss_cold (handover bench), so the wait is an ordering by construction and not the fix of a failure seen. The handover bench now counts a flag that changes during the operation after a search as an error. The search bench gave 5.20 pJ at tt instead of 5.72 pJ, with a search time of 1.016 ns instead of 1.023 ns (search bench on a copy, schematic column).
+- **SEN after the ground lets go.** The line drivers and the grounding devices of carm_prewr were both on for a moment at the start of E, since SEN rose two stages before GND_BL had switched the grounding off. SEN's gate now takes GND_BL's own input as a third input, so SEN rises after the grounding is released. The search bench gave 5.07 pJ at tt against 5.20 pJ, and the search time went from 1.016 to 1.238 ns at tt and to 1.907 ns at ss_cold (search bench on copies, schematic column). Two other orders cost more than they saved. SEN held until PCHML_B had risen gave 5.64 pJ (from 5.72) with the search time at 1.525 ns, and PCHML_B released from P itself, two stages earlier, raised the energy to 5.26 pJ from 5.20 pJ.
+- **After the timing changes.** The energy bench split the 5.07 pJ as carm_core 2.51 pJ, carm_prewr 1.64 pJ and carm_timing 0.83 pJ, against 2.68, 1.78 and 1.17 pJ before (energy bench at tt, working tree on 06837c6 with the new carm_timing, schematic column).
+- **The drawn column's cost.** With the first drawings of carm_prewr (21.1 um high) and carm_sense (25.0 um) extracted into the macro, the search bench gave 5.96 pJ at tt against 5.07 pJ on their schematics, and the energy bench put 0.66 pJ of the rise in carm_prewr and 0.23 pJ in carm_timing. The review's estimate had counted the wire on the bit lines, the sense input pair and the MATCH pins, and not the wire on the nets inside carm_prewr that toggle in every search (the pull-up enables, the grounding enables, the latch clock and its complement, the data and latch nodes), which the schematic carries none of: 2 to 4 fF each, on eight columns. The control lines added the rest: SEN carries 4.1 fF of wire a column against the 0.75 fF a column of the estimate it replaced, INLAT 3.3 fF and GND_BL 1.8 fF.
+- **carm_prewr drawn for less wire.** The second drawing of carm_prewr removed a row (18.8 um high instead of 21.1 um), put the INLAT inverter under the INLAT line, moved the grounding logic next to the grounding devices, fed each half's pull-up enable from a pad in the VDD rail, and brought data and data_b into the predrivers on li. The wire on the nets that toggle in a search fell by 26% (57.4 to 42.6 fF a column, BL and BLB counted twice), BL went from 4.96 to 3.96 fF and the pull-up enables from 3.4 to 1.7 fF. SEN stayed at 3.8 fF, since the predrivers and the grounding logic sit two row pairs apart and SEN needs a 7 um riser between them. The search bench gave 5.73 pJ at tt and 4.88 pJ with four columns masked, and the energy bench split it as carm_core 2.51 pJ, carm_prewr 2.12 pJ, carm_timing 1.01 pJ and the rest 0.09 pJ (search and energy benches at tt on the working tree before 8c66d91).
+- **The 5.4 pJ margin is missed.** The masked searches hold 4.88 pJ against 5.4 pJ, but the unmasked ones stay at 5.73 pJ, so search_energy_margin stands in signoff/pending and the locked search_energy (at most 6.0 pJ) still holds. Three attempts were made: the two timing changes above (5.72 to 5.07 pJ with the column on its schematic), the second drawing of carm_prewr (5.96 to 5.73 pJ), and MATCH held between searches. In that last one, tried on a copy with the schematic core, the flag latch's pull-down path (M6 of carm_mlsense) took its gate from a new MATCHEN line, raised by carm_timing about 1.4 ns after SEN and dropped at the rising edge, while FLAGEN kept the pull-up path open through the search. A missing word then pulls its flag at once, as now, a matching word's MATCH rises at MATCHEN, and a flag that does not change does not toggle, so only the words whose answer changes move their MATCH. The search bench gave 3.15 pJ against 3.97 pJ on the same copy without it, every flag right at the end of E and no glitch, with the matches rising 2.28 ns after CLK fall at tt. It was not built here, because it changes MATCH's timing (matches rise late in E, and MATCH holds through P), the match sense and its wiring in the drawn core, the model and the search checks. It is the next lever, worth about 0.8 pJ.
+- **Budget of the drawn wire.** Each fF on a net costs the search the charge of that net times VDD for every time it rises: 26 fJ for each fF on every bit line, since eight lines rise a search, 26 fJ for each fF a column on a column net that rises once a search, 3.2 fJ for each fF on a single net that does, and 49 fJ for each fF on every match line or MATCH output, since fifteen words miss. The table lists the wire that drawing adds, block by block, at tt and with the alternating keys of the search bench. Drawn rows come from the capacitance-only extractions; the others are estimates from their length, at about 0.15 fF/um for a line with its neighbours.
+
+  | block | net | wire, fF | state | fJ a search |
+  |---|---|---|---|---|
+  | carm_core | BL or BLB, the line the key raises, eight of sixteen | 16.5 a line | drawn | 427 |
+  | carm_core | match lines of the fifteen missing words | 9.8 a line | drawn | 476 |
+  | carm_core | MATCH inside the core and the flag node | 1.4 and 1.7 a row | drawn | 150 |
+  | carm_core | PCHML_B | 13.8 | drawn | 45 |
+  | carm_core | FLAGEN and flagen_b | 39.5, and 1.6 a row | drawn | none between searches |
+  | carm_prewr x8 | BL or BLB | 4.0 a line | drawn | 103 |
+  | carm_prewr x8 | SEN and GND_BL | 5.4 a column | drawn | 139 |
+  | carm_prewr x8 | INLAT and inlat_b, every cycle | 4.9 a column | drawn | 127 |
+  | carm_prewr x8 | pull-up enable and pull-down gate of the raised line | 3.0 a column | drawn | 77 |
+  | carm_prewr x8 | ground_on, ground_on_b, pre_x | 3.5 a column | drawn | 90 |
+  | carm_prewr x8 | d_q, d_qb, data, data_b, each once every other search | 3.4 a column, averaged | drawn | 88 |
+  | carm_sense x8 | BL or BLB | 4.3 a line | drawn | 111 |
+  | column to core | BL and BLB across the 1 um gap | 0.1 a line | assembly | 3 |
+  | carm_timing to the columns | SEN, GND_BL and INLAT, about 20 um each | 3 each | assembly | 29 |
+  | carm_timing to the core | PCHML_B, about 20 um | 3 | assembly | 10 |
+  | carm_timing | inner nodes that move in a search, about 20 | 1.5 each | to be drawn | 97 |
+  | carm_wldrv x16 | inlat_b of the XSEL latch, every cycle | 1.5 a row | to be drawn | 78 |
+  | carm_predec | inlat_b and the address latch nodes | 3 | to be drawn | 10 |
+  | MATCH pins | one stub a pin on the match-sense edge | 0.5 a pin | assembly | 24 |
+  | rails | VDD and VSS | | drawn in each block | none, they do not switch |
+
+  The drawn blocks account for the 5.73 pJ that the search bench gives now. The rows still to come add about 0.25 pJ, less the 32 fJ of the INLAT estimate (10 fF) that the macro already simulates, so the whole drawn macro would land near 5.95 pJ at tt, just under the specification's 6 pJ, with the MATCH protocol as it is. The MATCH protocol of the third attempt above (about 0.8 pJ) is what brings it back under the 5.4 pJ margin, and it has to come before the row periphery is drawn.
 
 ## Drawn core
 
@@ -67,6 +100,15 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Search after extraction.** The one-bit-miss search from the line drivers to MATCH takes 0.42 ns on the schematic core, which has no wire load, and 0.61 ns on the extraction (core bench, tt). In the macro the search time is 1.02 ns at tt and 1.60 ns at ss_cold, against 0.85 and 1.33 ns with the schematic core (search bench, 2026-12-23). One extracted search run at ss_cold took 321 s of CPU and 2.4 GB, which was checked before the core's layout key was committed.
 - **Energy after extraction.** The search bench gives 5.74 pJ a search at tt on the extracted core, 4.4% under the limit, and 4.92 pJ with four columns masked. The energy bench splits it as carm_core 2.70 pJ, carm_prewr 1.78 pJ, carm_timing 1.17 pJ and the rest 0.09 pJ (energy bench, extracted core, tt, 2026-12-23). Against the schematic core, extraction added 0.65 pJ in the match lines, 0.42 pJ in the bit lines and 0.20 pJ in PCHML_B and FLAGEN, which run through the core.
 
+## Drawn column
+
+- **Floor plan.** carm_prewr and carm_sense are drawn at the 5.2 um column pitch, one script each on klayout.db (layout/carm_prewr.py, layout/carm_sense.py), in um about the column centre from the cell's bottom edge. BL and BLB run straight through both on met2 at the core's offsets, 0.42 um either side of the centre, with VDD on met2 at each column boundary as in the core. The control lines cross each cell on full-width met3 lines, so eight abutted copies join them, and each cell ties its own wells. carm_prewr (18.8 um high) sits under the core and carm_sense (25.0 um) under carm_prewr, with WBACK on met2 across their common edge. D and M leave carm_prewr on met4 and run over carm_sense to the column's bottom edge, where Q leaves carm_sense on met2. layout/carm_column.py stacks the two and puts eight columns 1 um under the core, with BL, BLB and VDD bridged on met2, for the pictures (doc/carm_column.png, doc/carm_core_column.png). Each leaf is signed off in its own configuration of kind analog (signoff/carm_prewr.toml, signoff/carm_sense.toml) with zero DRC errors in KLayout and Magic and an LVS match. A run of the kit's KLayout deck on the stacked column found no error. Nothing ran DRC or LVS on the columns under the core.
+- **Sense stage for matching.** The input pair (W 1, L 0.3), the mirror pair (W 4, two fingers of 2) and the latch cross-couple (W 1, L 0.15) are each drawn as identical devices in one orientation side by side, with a dummy at each end of each matched row. Preamplifier zero is the mirror image of preamplifier one about the column's centre, with BL and BLB exchanged. One row of the four input devices with its two dummies needs 5.3 um, against 4.8 um inside the cell's margins, so the input pair is drawn in two rows, XM1 beside XM29 over XM30 beside XM2, each with its dummies. With one preamplifier on each side, the wires from BL and BLB to their gates could not be exact mirror images, since one of them had to cross the centre line, so the two BL-gated devices share one poly stripe on the left and the two BLB-gated ones its mirror image on the right, and each preamplifier sits on a diagonal of the quad.
+- **Bit-line balance.** The first sense stage gave BL and BLB 1.006 apart in the extraction. WBACK, which ran beside BLB only from its driver up, now runs from the cell's bottom to match the VSS strap beside BL, which gives 1.002. carm_prewr's multiplexer and grounding logic are not symmetric, and its SEN riser is placed 0.8 um from BL to even the two lines, which gives 0.992. Through the column, BL carries 8.24 fF of wire and BLB 8.26 fF, 0.24% apart (column bench, row column_balance).
+- **A rail that could not reach the strips.** In the first carm_prewr the vias from one VDD rail to the boundary strips landed on the d_qb and m_qb lines 0.4 um inside the cell's edges, so that rail was tied to the next one on met4.
+- **Extracted offset.** The offset of the drawn sense stage is 20.5 mV sigma at ff_hot against 21.5 mV on the schematic, and the preamplifier's gain at the strobe falls from 6.2 to 4.7 at tt, since out and outb carry 3.8 fF of wire each (sense bench at ff_hot, 30 samples, and at tt without mismatch).
+- **A second drawing of carm_sense.** It cut the cell from 24.98 to 22.19 um and the bit-line wire from 4.28 to 3.65 fF a line, 16 fJ a search. Its offset row gave 24.0 mV sigma at ff_hot against 20.5 mV for the first drawing (sense bench at ff_hot, 30 samples each). Every matched device is the same size in both, and the preamplifier term, a DC balance, does not see wire, so the difference comes from the fixed seeds falling on a different device order (60 devices against 62), within the 13% standard error of a 30-sample sigma. We kept the first drawing and its margin for 16 fJ.
+
 ## Power-up and the word-line hand-over
 
 - **Power-up with the clock low.** Every input latch is open only while CLK is high, so a supply that comes up with CLK low (a stopped or gated clock) leaves the op and XSEL latches in any state. With every operation latched and XSEL all ones, WLEN, SEN, WDE and DW are all high, every word line is open against the write drivers, and the supply drew 112 uA for as long as CLK stayed low, 166 times the idle macro (a copy of the read bench at tt with RST_B held high, current averaged from 15 to 19.8 ns). We chose a reset pin, RST_B, which the controller drives straight from the system reset, because a system reset is held while the supply ramps whether or not the clock runs. Drives that end themselves would have changed the timing of WLEN, DW and WDE in every cycle, and a power-on-reset circuit would have been a self-biased block with its own start-up row. RST_B clears only the four op latches of carm_timing. The XSEL, address, data and mask latches are left as they are, because every drive that reaches a line (WLEN, DW, WDE, SEN, GND_BL, PCH_B, SAE and STROBE) is gated by a latched operation, and the first P after the reset loads them from the controller's NOP.
@@ -74,7 +116,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Stored words lost at power-up.** The first power-up case preloaded the words and read them after the 20 ns hold, and read 36 wrong bits at tt. In the power-up state every word line is open against the write drivers until RST_B has cleared it, so any word can be written in that first nanosecond, as in silicon, where the array powers up with unknown contents anyway. The case now writes the words it reads and searches after the hold, and the checks judge only those words.
 - **Operating point with the clock low.** With CLK low every latch of the macro is closed and the bit and match lines float, so the operating point took 47 s of CPU at tt under dynamic gmin stepping. The power-up case gives every latch a state and the floating lines a level by .ic, which brought it to 29 s.
 - **Power-up case.** The read bench holds CLK low for 20 ns with every op latch and XSEL latch set and RST_B asserted, releases RST_B 1 ns before the first rising edge, writes two words, reads them three times and searches, and stops the clock low behind a NOP. It prints the supply current averaged over the 5 ns before RST_B is released (held_low_ua), over 5 ns with the clock stopped after the NOP (idle_ua), their ratio and the errors of the cycles after the hold. In the whole CI run on b1df091 the ratio is 0.62 at tt (0.42 against 0.68 uA), 0.48 at ss_cold, 1.02 at ff_hot (10.1 against 9.8 uA), 0.48 at sf_cold and 0.96 at fs_hot, with 0 errors at every corner. The held current sits near the idle current because the cleared macro is the idle macro. The two differ in the bit lines, which float from their power-up level during the hold and are precharged before the idle window.
-- **WL(X) hand-over.** P waits for the replica word line, which followed WLEN alone, while WL(X) follows DW and closes later than WL(N-1). The first stage of the replica word-line driver is now a NOR of WLEN and DW built as the row gate of carm_wldrv with its address and XSEL inputs tied high, so the replica line falls after the later of the two. The compact bench prints the time from WL(X) below 0.1 VDD to the first of GND_BL rising or PCH_B falling by 0.1 VDD in the next P (wlx_guard_ns): 0.431 ns at tt, 0.638 ns at ss_cold, 0.334 ns at ff_hot, 0.543 ns at sf_cold and 0.545 ns at fs_hot (whole CI run on b1df091). At 200 MHz the next P now waits for WL(X) as well, and the stretch row compact_200mhz gives 32 wrong bits at sf_cold and 20 at fs_hot against 24 and 12 on 1c1b956, and 38 at ss_cold as before.
+- **WL(X) hand-over.** P waits for the replica word line, which followed WLEN alone, while WL(X) follows DW and closes later than WL(N-1). The first stage of the replica word-line driver is now a NOR of WLEN and DW built as the row gate of carm_wldrv with its address and XSEL inputs tied high, so the replica line falls after the later of the two. The compact bench prints the time from WL(X) below 0.1 VDD to the first of GND_BL rising or PCH_B falling by 0.1 VDD in the next P (wlx_guard_ns): 0.431 ns at tt, 0.638 ns at ss_cold, 0.334 ns at ff_hot, 0.543 ns at sf_cold and 0.545 ns at fs_hot (whole CI run on b1df091). At 200 MHz the next P now waits for WL(X) as well, and the stretch row compact_200mhz gives 32 wrong bits at sf_cold and 20 at fs_hot against 24 and 12 on 1c1b956, and 38 at ss_cold as before. A copy with the replica's DW branch tied off (and the new carm_timing of the search-energy notes) gave 0.434, 0.642 and 0.328 ns at tt, ss_cold and ff_hot (compact bench on the copy), against 0.431, 0.638 and 0.334 ns with it in the whole CI run on b1df091, so in these cases the guard does not come from the NOR. It stays as an ordering by construction.
 - **Match precharge against the search lines.** PCHML_B reaches 50% at about the time that the latest search line does (0.600 against 0.602 ns after CLK fall at tt, path run of the model bench), so a missing word's stacks draw against the match precharge device for the first 0.14 ns of the search-line rise. The search rows hold with it, and it costs energy each search. It was left as it is here.
 
 ## Read split and sense offset
@@ -133,5 +175,6 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 ## Planted faults
 
 - **Model fault.** A slip in carm_cell must move the model and not the macro, because the macro simulates the drawn core. With the parameters measured as their own quantities, the same patch lowers i_stack from 118.1 to 55.0 uA at tt and to 67.9 uA at ff_hot, and moves t_stack_on from 0.036 to 0.086 ns at tt. The model's one-bit miss goes from 1.010 to 1.460 ns at tt (44.1% against 1.013 ns of the transistors) and from 0.747 to 1.139 ns at ff_hot (50.9% against 0.755 ns), so agreement fails, as do the two- and four-bit comparisons (36.8% and 34.3% at tt), while the read split stays within 4.0% (model bench on a patched copy of the working tree). Before that change it was found as follows. M8 and M10 (the line-gated stack devices) at L 0.3 um lowered i_stack from 118 to 97 uA and moved the model only from 1.016 to 1.095 ns at tt, 7.1% against the transistors, which the agreement row does not catch. The mlsense flag pull-up pair at 0.42 um gave 14.8% at tt and 16.0% at ss_cold, too close to the limit. The fault kept is all four stack devices at L 0.5 um (tests/faults/stack_length.patch): i_stack falls from 118.1 to 55.0 uA at tt and from 159.3 to 67.8 uA at ff_hot, and the model's search time rises from 1.016 to 1.368 ns at tt and from 0.758 to 1.044 ns at ff_hot, while the transistor search stays at 1.023 and 0.763 ns, an error of 33.8% and 36.9% (model bench on a patched copy, 2026-12-23).
-- **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) fail sense_latch at sf_cold. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure. The sense deck now prints q_delay_ns only where Q switched both ways and lists the two delay measures as allowed to fail, so the same patch gives 1 or 2 wrong bits in each of the 30 samples (sense bench at sf_cold on a patched copy). One mirror output device (M32) at W 2 um instead of 4, tried first, still latched every sample at ss, 1.62 V and 85 C.
+- **Sense fault.** The four mirror PMOS of carm_sense back at L 0.3 um (tests/faults/mirror_length.patch) failed sense_latch at sf_cold while the sense stage was simulated on its schematic, with 1 or 2 wrong bits in each of the 30 samples. The first try voided 28 of the 30 runs instead: Q never switched, the delay measures found nothing, and signoff drops a run whose printed figures rest on a failed measure, so the sense deck prints q_delay_ns only where Q switched both ways. Every bench now simulates the drawn sense stage, so the same schematic edit no longer reaches a simulation, and the fault moved to signoff/carm_sense.toml, where LVS refuses it: it stands for a schematic edit that never reached the layout.
+- **Driver fault.** The second circuit fault halves both line-driver pull-ups of carm_prewr, drawn and in the schematic alike, so LVS still matches (tests/faults/driver_width.patch). The far end of the 50 fF line then rises 0.72 ns after SEN at ss_cold and 0.73 ns at sf_cold, against 0.47 and 0.43 ns, and prewr_line_rise (at most 0.6 ns) fails at both (prewr_drive at the five corners on a patched copy). The bench takes 17 s of CPU for its five corners.
 - **Logic fault.** tests/faults/priority_high.patch runs the priority encoder from the top, so the highest matching address is reported first. The logic bench gives 4107 failures on a patched copy and 0 on the clean tree.
