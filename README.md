@@ -87,7 +87,7 @@ At power-up the op latches can hold any state, and with CLK low they stay closed
 
 ## Results
 
-The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on CICOMMIT. In short, every binding row of the specification is met at the five corners with the core and the column drawn and extracted, and every row of the project but one: search_energy_margin, which keeps 10% of the 6 pJ for the periphery still to be drawn, gives 5.73 pJ against 5.4 pJ and stands in `signoff/pending` with its three attempts (the locked search_energy holds). The search time is at most 2.15 ns and read access 1.97 ns (ss_cold), the power-up with CLK held low at most 1.02 times the idle current (ff_hot), the WL(X) hand-over at least 0.35 ns (ff_hot), the split at STROBE at least 0.977 V (fs_hot), the drawn sense stage's offset sigma at most SENSEWORST mV (SENSECORNER), the column's BL and BLB wire 0.26% apart, the model within 7.8% of the transistors on four figures (the read split at fs_hot), and the random traffic on the model gives no wrong response at any corner. The stretch rows are missed: compact_200mhz at ss_cold (150 bits), sf_cold (38) and fs_hot (32), and search_time_2ns at ss_cold (2.15 ns); they gate nothing.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on 943b7e4. In short, every binding row of the specification is met at the five corners with the core and the column drawn and extracted, and every row of the project but one: search_energy_margin, which keeps 10% of the 6 pJ for the periphery still to be drawn, gives 5.73 pJ against 5.4 pJ and stands in `signoff/pending` with its three attempts (the locked search_energy holds). The search time is at most 2.15 ns and read access 1.97 ns (ss_cold), the power-up with CLK held low at most 1.02 times the idle current (ff_hot), the WL(X) hand-over at least 0.35 ns (ff_hot), the split at STROBE at least 0.977 V (fs_hot), the drawn sense stage's offset sigma at most 23.4 mV (sf_cold), the column's BL and BLB wire 0.26% apart, the model within 7.8% of the transistors on four figures (the read split at fs_hot), and the random traffic on the model gives no wrong response at any corner. The stretch rows are missed: compact_200mhz at ss_cold (150 bits), sf_cold (38) and fs_hot (32), and search_time_2ns at ss_cold (2.15 ns); they gate nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -121,7 +121,7 @@ Each is a patch that signoff applies to a copy, and each turns a passing item in
 | patch | slip | caught by |
 |---|---|---|
 | tests/faults/ml_gap.patch | the ML segment of the drawn cell stops 0.15 um short | lvs of signoff/carm_core.toml |
-| tests/faults/stack_length.patch | the four XOR stack devices of the carm_cell schematic at L 0.5 um, the drawn core unchanged | row agreement: the model's block runs see the schematic, the macro the drawn core |
+| tests/faults/stack_length.patch | the four XOR stack devices of the carm_cell schematic at L 0.5 um, the drawn core unchanged | row agreement_tt (agreement at tt): the model's block runs see the schematic, the macro the drawn core |
 | tests/faults/mirror_length.patch | the mirror PMOS of the carm_sense schematic back at L 0.3 um, the drawing unchanged | lvs of signoff/carm_sense.toml |
 | tests/faults/driver_width.patch | both line-driver pull-ups of carm_prewr at half width, drawn and in the schematic alike | row prewr_line_rise at ss_cold and sf_cold, signoff/carm_prewr.toml |
 | tests/faults/priority_high.patch | the controller reports the highest matching address first | row logic_bench |
@@ -145,24 +145,25 @@ CI runs `bash .ci/run` in a clone with an empty HOME. It installs the Python pac
 
 ## Run times
 
-The last whole CI run (commit b1df091, on a clean clone with an empty HOME) took 165.3 CPU minutes (9727 s user and 194 s system) and 29 min 27 s of wall time on 8 cores with `-j 7`, with 2.58 GB of peak memory in one run. Each run is one thread, so its time from its first to its last file is about its CPU time. Seconds a run by bench and corner in that run, with the mismatch benches summed over their 30 samples:
+The last whole CI run (commit 943b7e4, on a clean clone with an empty HOME) took 205.7 CPU minutes (12,142 s user and 199 s system) and 34 min 16 s of wall time on 8 cores with `-j 7`, with 2.73 GB of peak memory in one run. That is 3% over the budget of 200 CPU minutes: the drawn column's extractions made every macro run 25 to 45% slower than on b1df091 (design notes, CI run time). On a 2-core machine the run would take about 103 minutes of wall time at this CPU, against CI's limit of 120. Each run is one thread, so its time from its first to its last file is about its CPU time. Seconds a run by bench and corner in that run, with the mismatch benches summed over their 30 samples:
 
 | bench | content | tt | ss_cold | ff_hot | sf_cold | fs_hot | other | CI minutes | time-out |
 |---|---|---|---|---|---|---|---|---|---|
-| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | 259 | 270 | 259 | 310 | 251 | | 22.5 | 30 min |
-| read | power-up with CLK held low for 20 ns, two writes, three reads, a search, the clock stopped low | 200 | 229 | 201 | 194 | 199 | | 17.0 | 20 min |
-| compact | 8 cycles at 100 MHz, and again at 200 MHz | 199 + 153 | 202 + 137 | 192 + 138 | 210 + 139 | 205 + 131 | | 28.4 | 30 min |
-| handover | 10 cycles | 217 | 244 | 234 | 250 | 240 | | 19.8 | 30 min |
-| system | 36 cycles with the controller in co-simulation | 380 | 401 | 356 | 402 | 365 | | 31.7 | 60 min |
-| model | two block runs, the model in Icarus, one masked search and one read of the macro, 5,000 commands of traffic | 145 | 156 | 157 | 175 | 150 | | 13.1 | 15 min |
-| sense | 30 samples: two DC sweeps and a 7.5 ns transient each | 60 | 65 | 59 | 70 | 61 | 62 (ss, 85 C) | 6.3 | |
-| snm | 30 samples | | 25 | | 27 | 23 | 23 (sf, 85 C) | 1.6 | |
-| write | 30 samples | | | | | 15 | | 0.3 | |
-| flow | the controller through the stock flow | 217 | | | | | | 3.6 | |
-| fault stack_length | the model bench on a patched copy | 158 | 148 | 147 | 153 | 139 | | 12.4 | |
-| fault mirror_length | the sense bench on a patched copy, sense_latch | 50 | 55 | 72 | 72 | 75 | | 5.4 | |
+| search | 11 cycles: write, read, searches with and without the MSB masked, four alternating searches, three with four columns masked | 341 | 354 | 339 | 352 | 350 | | 28.9 | 30 min |
+| read | power-up with CLK held low for 20 ns, two writes, three reads, a search, the clock stopped low | 270 | 267 | 293 | 297 | 283 | | 23.5 | 20 min |
+| compact | 8 cycles at 100 MHz, and again at 200 MHz | 286 + 202 | 308 + 194 | 306 + 202 | 303 + 203 | 293 + 163 | | 41.0 | 30 min |
+| handover | 10 cycles | 309 | 321 | 320 | 326 | 307 | | 26.4 | 30 min |
+| system | 36 cycles with the controller in co-simulation | 485 | 531 | 462 | 515 | 465 | | 41.0 | 60 min |
+| model | two block runs, the model in Icarus, one masked search and one read of the macro, 5,000 commands of traffic | 208 | 238 | 226 | 256 | 226 | | 19.2 | 15 min |
+| snm | 30 samples | | 30 | | 31 | 30 | 30 (sf, 85 C) | 2.0 | |
+| write | 30 samples | | | | | 19 | | 0.3 | |
+| flow | the controller through the stock flow | 277 | | | | | | 4.6 | |
+| fault stack_length | the model bench on a patched copy, agreement_tt | 166 | | | | | | 2.8 | |
+| sense (signoff/carm_sense.toml) | 30 samples of the drawn stage: two DC sweeps and a 7.5 ns transient each | 113 | 112 | 103 | 110 | 105 | 102 (ss, 85 C) | 10.8 | |
+| prewr_drive (signoff/carm_prewr.toml) | the drawn line driver on a 50 fF line, and again for its fault driver_width | 4 | 4 | 4 | 4 | 4 | | 0.3 | |
+| core (signoff/carm_core.toml) | the extracted core's search | 60 | 61 | 56 | | | | 3.0 | |
 
-The logic bench, the reset test and the logic fault take seconds, and the core configuration (signoff/carm_core.toml: DRC, LVS and extraction in 11 s, its bench at three corners in 56 s) about a minute. The whole run is within the budget of 200 CPU minutes. The run before these changes, on 1c1b956, took 165.6 CPU minutes. The budget below expected about 9 minutes more, and the difference lies within the 5 to 30% by which single runs vary with what else shares the machine's cache. On a 2-core machine the whole run would take about 83 minutes of wall time at this CPU, against CI's limit of 120.
+The time-outs are per run, and read's 20 minutes and model's 15 minutes still hold each run at least three times over. The logic bench, the reset test, the logic fault, the column bench and the DRC, LVS and extraction of the three drawn blocks take seconds each, and the layout faults (ml_gap, mirror_length) a few seconds. The run before, on 8c66d91, took 205.1 CPU minutes with the sense rows at tt alone and the model's fault at all five corners.
 
 ### CPU budget of the drawn column
 

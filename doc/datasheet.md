@@ -2,7 +2,7 @@
 
 sukmatch is a 16-word by 8-bit content-addressable and reentrant memory (CARM) hard macro on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8), with its controller sukmatch_ctrl on sky130_fd_sc_hd. It is the token-matching unit of a dataflow accelerator. A token's key is searched against every valid word in one cycle, every match is reported in priority order, a matched word is removed by the delayed write, which copies the top word N-1 into it within the same cycle, and a token that finds no partner is pushed at N.
 
-These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit b1df091 (2026-12-24), whose tables are `build/signoff/sukmatch/spec/table.md` and `values.csv`.
+These notes are for an integrator. Every figure names the run that made it. Where a figure comes from the whole CI run, that is `.ci/run` on commit 943b7e4 (2026-12-24), whose tables are `build/signoff/NAME/spec/table.md` and `values.csv` for each configuration (sukmatch, carm_core, carm_prewr, carm_sense).
 
 ## Block diagram
 
@@ -121,8 +121,8 @@ MATCH is valid by the search time after the falling edge, at most 2.15 ns (ss_co
 | clock | 100 MHz from the bench |
 | corners | tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C), fs_hot (1.62 V, 85 C) |
 | memory of one macro simulation | about 2.5 GB |
-| CPU of the slowest macro run | 402 s for the system bench at sf_cold |
-| whole CI run | 165.3 CPU minutes and 29 min 27 s of wall time on 8 cores |
+| CPU of the slowest macro run | 531 s for the system bench at ss_cold |
+| whole CI run | 205.7 CPU minutes and 34 min 16 s of wall time on 8 cores |
 
 Nothing is trimmed, so every margin below is untrimmed.
 
@@ -167,7 +167,7 @@ Responses come in command order. A command's first response comes two rising edg
 
 ## Electrical characteristics
 
-Figures are from the whole CI run on b1df091. "extracted" is the macro with the drawn core's capacitance-only extraction and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
+Figures are from the whole CI run on 943b7e4. "extracted" is the macro with the capacitance-only extractions of the drawn core and column and the rest of the macro on its schematic with estimated wire loads, "schematic" a block on its schematic, "model" the real-number model. The mismatch rows take 30 fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -196,8 +196,8 @@ Rows of the project:
 | row | what it holds | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | from |
 |---|---|---|---|---|---|---|---|---|
 | handover, bits | READ, WRITE and COMPACT each followed by SEARCH, then read-back, inputs 0.05 ns after CLK rise | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| sense_latch, bits, worst of 30 | 100 mV split latched in both polarities | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic sense stage |
-| sense_latch_ss_hot, bits, worst of 30 | the same at ss, 1.62 V, 85 C | at most 0 | | 0 | | | | schematic sense stage |
+| sense_latch, bits, worst of 30 | 100 mV split latched in both polarities | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted sense stage |
+| sense_latch_ss_hot, bits, worst of 30 | the same at ss, 1.62 V, 85 C | at most 0 | | 0 | | | | extracted sense stage |
 | write_margin, VDD, mean minus 3 sigma | bit-line write margin of one cell | at least 0.1 | | | | | 0.123 | schematic cell |
 | read_snm_sf_hot, mV, mean minus 3 sigma | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | schematic cell |
 | search_flags, flags | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
@@ -209,24 +209,26 @@ Rows of the project:
 | read_split, V | least bit-line split at STROBE over every read | at least 0.15 | 1.32 | 1.29 | 1.42 | 1.39 | 0.977 | extracted |
 | compact_split, V | least bit-line split at STROBE over every compact | at least 0.15 | 1.32 | 1.28 | 1.42 | 1.39 | 0.978 | extracted |
 | wlx_guard, ns | WL(X) below 0.1 VDD to the next P's first line edge | at least 0.1 | 0.456 | 0.672 | 0.352 | 0.569 | 0.575 | extracted |
-| sense_offset, mV, sigma of 30 | input-referred offset of the sense stage | at most 25 | 14.6 | 12.6 | 21.5 | 19.6 | 12.1 | schematic sense stage |
-| sense_offset_ss_hot, mV, sigma of 30 | the same at ss, 1.62 V, 85 C | at most 25 | | 13.1 | | | | schematic sense stage |
+| sense_offset, mV, sigma of 30 | input-referred offset of the sense stage | at most 25 | 17.3 | 18.0 | 20.5 | 23.4 | 17.8 | extracted sense stage |
+| sense_offset_ss_hot, mV, sigma of 30 | the same at ss, 1.62 V, 85 C | at most 25 | | 19.1 | | | | extracted sense stage |
 | compact_d1_margin, ns | latch strobe after the 100 mV split of the source word | at least 0 | 0.482 | 0.710 | 0.385 | 0.600 | 0.567 | extracted |
 | model_miss2, % | model against transistors, two-bit miss under a mask | at most 15 | 1.20 | 1.19 | 0.17 | 0.94 | 0.81 | model against extracted |
 | model_miss4, % | model against transistors, four-bit miss under a mask | at most 15 | 3.28 | 4.52 | 1.72 | 1.60 | 3.67 | model against extracted |
 | model_split, % | model against transistors, CLK fall to a 100 mV read split | at most 15 | 6.34 | 7.77 | 5.40 | 6.38 | 7.80 | model against extracted |
 | model_traffic, responses | wrong or missing responses in 5,000 random commands on the controller around the model | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
+| agreement_tt, % | agreement at tt alone, the row the model's planted fault is aimed at | at most 15 | 0.91 | | | | | model against extracted |
 | search_energy_margin, pJ | search_energy with 10% kept for the periphery still to be drawn | at most 5.4 | 5.73, missed (pending) | | | | | extracted |
 | search_energy_masked_margin, pJ | search_energy_masked with the same 10% kept | at most 5.4 | 4.88 | | | | | extracted |
 | column_balance, % | BL against BLB wire through the drawn column | at most 1 | 0.26 | | | | | extraction |
+| prewr_line_rise, ns | SEN to the far end of a 50 fF search line at 50%, drawn line driver (signoff/carm_prewr.toml) | at most 0.6 | 0.297 | 0.440 | 0.234 | 0.406 | 0.357 | extracted carm_prewr |
 
-sense_latch_ss_hot and sense_offset_ss_hot are entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The sense offset is the DC balance of the two preamplifiers with their outputs held at half the supply, plus the latch's DC balance referred to the lines through the preamplifier's gain at the strobe (doc/design_notes.md). The least split at STROBE, 1.11 V at fs_hot, is more than 50 times the largest offset sigma, 21.5 mV at ff_hot. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
+The sense rows are held by signoff/carm_sense.toml on the drawn sense stage's extraction. sense_latch_ss_hot and sense_offset_ss_hot are entered under ss_cold and read_snm_sf_hot under sf_cold, each run at 85 C. The sense offset is the DC balance of the two preamplifiers with their outputs held at half the supply, plus the latch's DC balance referred to the lines through the preamplifier's gain at the strobe (doc/design_notes.md). On the extraction the gain at the strobe is lower than on the schematic (4.7 against 6.2 at tt, since out and outb carry 3.8 fF of wire each), so the latch's part weighs more and the sigma rose from 19.6 to 23.4 mV at sf_cold. The least split at STROBE, 0.977 V at fs_hot, is more than 40 times the largest offset sigma. The core alone is signed off by signoff/carm_core.toml with zero DRC errors in KLayout and Magic, an LVS match of 1488 devices, and core_search_time (search enable to MATCH, at most 2.5 ns) of 0.607, 0.970 and 0.441 ns at tt, ss_cold and ff_hot on the extraction.
 
 The crossings of the ranges (slow and hot, fast and hot at low supply, fast and cold at high supply, and wire capacitance at 0.85 and 1.15 of its estimate) are in doc/crossings.md, from `make crossings` on eb01cf8. Every block bench and mismatch row holds there.
 
 ## Curves
 
-The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run. None of these plot runs was repeated on b1df091, whose RST_B and replica word line change carm_timing and carm_replica and whose read case now starts from power-up; the read and compact figures that the plots show at tt moved by under 0.01 ns in the CI run (read access 1.22 ns, D1 margin 0.439 against 0.433 ns).
+The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run. None of these plot runs was repeated on b1df091 or on 943b7e4, so the plots show the macro before RST_B, the new replica word line, the flag-latch and SEN timing and the drawn column. On 943b7e4 the search time at tt is 1.38 ns against the 1.02 ns of the search plot, read access 1.30 ns against 1.22 ns, and the search energy 5.73 pJ split as carm_core 2.51, carm_prewr 2.12, carm_timing 1.01 and the rest 0.09 pJ (energy bench at tt before 8c66d91, on the same circuits), against the split of the energy plot.
 
 A one-bit miss against a full match in one search at tt (search bench, extracted core): the missing word's match line passes its trip and MATCH falls 1.02 ns after CLK, while the full match stays above VDD.
 

@@ -171,6 +171,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **The system bench's step was capped at 25 ps.** Its `tran 25p 360n` left the maximum step at the output step, so the run took 15,328 points over 36 cycles whatever the circuit did, and it was the largest part of the CPU time: about 80 minutes over the five corners. The known trap of the kit notes says not to cap the step below what the edges need. That bench prints only its count of wrong answers and its DONE edge, so its step is now left to the truncation-error control up to 250 ps, a fortieth of the cycle. At tt, with three system runs at once, it took 489 s of CPU and 4,863 points, against 990 s and 15,328 points with the cap, with 0 errors and DONE at edge 34 in both (t_done 345.331 against 345.330 ns). A 100 ps limit took 531 s. The same 250 ps limit on the search bench at tt took 132 s instead of about 280 s but moved the search time from 1.023 ns (CI run on fee5b27) to 1.046 ns and the masked energy from 4.921 to 4.947 pJ, so the benches that print crossing times and energies keep the 25 ps cap. The whole CI run on 1c1b956 then took 165.6 CPU minutes and 29 min 13 s of wall time, with the system bench at 370 to 421 s a corner, 0 errors and DONE at edge 34 at all five, and every other figure as on fee5b27 to the digits of the datasheet.
 
 - **The guards, the offset and the model's comparisons.** The whole CI run on b1df091, with the power-up case in the read bench, the offset sweeps in the sense bench and the model's masked search and read, took 165.3 CPU minutes and 29 min 27 s of wall time on 8 cores with `-j 7`, and 2.58 GB in its largest run. Both configurations end SIGNOFF PASS. The README's table gives the CPU of each bench at each corner.
+- **The drawn column's CPU.** The whole CI run on 8c66d91, the first with the column's extractions in every macro bench, passed (carm_core, carm_prewr and carm_sense SIGNOFF PASS, sukmatch SIGNOFF OPEN on search_energy_margin alone) but took 205.1 CPU minutes (12,095 s user and 210 s system) and 35 min 58 s of wall time on 8 cores with `-j 7`, with 2.73 GB in its largest run. Every macro bench took 27 to 42% more than on b1df091: compact 39.9 minutes against 28.4, system 38.5 against 31.7, search 28.4 against 22.5, handover 25.3 against 19.8, read 23.3 against 17.0 and the model bench 18.6 against 13.1. Two things changed before the next run. The sense rows of the drawn stage had run at tt alone, since a configuration of kind analog runs mismatch rows at the typical corner unless a row names its corners, so sense_offset and sense_latch now name all five, which adds about 7 minutes. And the model's planted fault, which reran the model bench at all five corners (about 18 minutes), is now aimed at a copy of agreement at tt (agreement_tt). On 8c66d91 it gave 22.0 to 37.4% at the five corners, so one corner shows it as well as five.
+- **Still over the budget.** The whole CI run on 943b7e4 passed in the same way and took 205.7 CPU minutes (12,142 s user and 199 s system) and 34 min 16 s of wall time on 8 cores with `-j 7`, with 2.73 GB in its largest run. The model's fault now takes 166 s and the drawn sense stage's rows 10.8 minutes at their six corners, and the macro benches ran a little slower than on 8c66d91 (system 41.0 minutes against 38.5), so the run stays 3% over the 200 CPU minutes. We did not cut further here. The sense bench's transient runs at a fixed 2 ps step over 7.5 ns and the system bench at up to 250 ps, and a coarser step in either would change figures that need their own runs first.
 
 ## Planted faults
 
