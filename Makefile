@@ -35,11 +35,11 @@ DRAWN = carm_core carm_prewr carm_sense
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/carm_column.gds
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) $< $@
 
-build/layout/carm_column.gds: layout/carm_column.py $(DRAWN:%=build/layout/%.gds)
+build/layout/carm_column.gds: layout/carm_column.py layout/drawing.py $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/carm_column.py build/layout/carm_prewr.gds build/layout/carm_sense.gds \
 		build/layout/carm_core.gds $@ build/layout/carm_core_column.gds
 

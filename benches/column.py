@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from core import capacitance, subcircuit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-BLOCKS = ('carm_prewr', 'carm_sense')
+BLOCKS = {'carm_prewr': 'prewr', 'carm_sense': 'sense'}
 
 
 def line_loads(text):
@@ -18,15 +18,14 @@ def line_loads(text):
     no wire, so it fails rather than giving a balance of zero against zero.
     """
     figures = {}
-    for block in BLOCKS:
+    for block, short in BLOCKS.items():
         total = capacitance(subcircuit(text, block))
-        short = block.split('_')[1]
         for line in ('bl', 'blb'):
             if total.get(line, 0.0) <= 0.0:
                 raise MeasureError(f'{block} has no extracted capacitance on {line.upper()}')
             figures[f'{short}_{line}_ff'] = total[line] * 1e15
     for line in ('bl', 'blb'):
-        figures[f'{line}_ff'] = sum(figures[f'{block.split("_")[1]}_{line}_ff'] for block in BLOCKS)
+        figures[f'{line}_ff'] = sum(figures[f'{short}_{line}_ff'] for short in BLOCKS.values())
     figures['balance_pct'] = abs(figures['bl_ff'] - figures['blb_ff']) / min(figures['bl_ff'], figures['blb_ff']) * 100
     return figures
 

@@ -2,10 +2,7 @@ import sys
 
 import klayout.db as db
 
-# LAYERS
-MET2, MET4 = (69, 20), (71, 20)
-LABELS = {MET2: (69, 5), MET4: (71, 5)}
-GRID = 0.005
+from drawing import LAYERS, box, label, units
 
 # FLOOR PLAN
 # carm_prewr sits on carm_sense, both drawn in um about the column centre from their
@@ -17,14 +14,6 @@ BIT_LINE_OFFSET = 0.42
 GAP = 1.0
 DATA_PINS = {"D": -1.8, "M": 1.8}  # met4 from carm_prewr down over carm_sense
 STRAP_WIDTH = 0.4
-
-
-def units(value):
-    return round(value / GRID) * round(GRID * 1000)
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(units(x1), units(y1), units(x2), units(y2))
 
 
 def height(cell):
@@ -49,8 +38,8 @@ def carm_column(layout, prewr, sense):
 
     # D AND M STRAPS
     for name, x in DATA_PINS.items():
-        column.shapes(layout.layer(*MET4)).insert(box(x - STRAP_WIDTH / 2, 0, x + STRAP_WIDTH / 2, bottom))
-        column.shapes(layout.layer(*LABELS[MET4])).insert(db.Text(name, units(x), units(0.1)))
+        column.shapes(layout.layer(*LAYERS["met4"])).insert(box(x - STRAP_WIDTH / 2, 0, x + STRAP_WIDTH / 2, bottom))
+        label(column, "met4", name, x, 0.1)
     return column
 
 
@@ -62,7 +51,7 @@ def carm_core_column(layout, core, column):
     top.insert(db.CellInstArray(core.cell_index(), db.Trans(0, units(column_height + GAP))))
 
     # BRIDGES
-    met2 = top.shapes(layout.layer(*MET2))
+    met2 = top.shapes(layout.layer(*LAYERS["met2"]))
     for k in range(COLUMNS):
         middle = (k + 0.5) * PITCH
         for x in (middle - BIT_LINE_OFFSET, middle + BIT_LINE_OFFSET):

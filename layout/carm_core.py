@@ -2,15 +2,7 @@ import sys
 
 import klayout.db as db
 
-# LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-CUTS = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
-GRID = 0.005
+from drawing import draw, label, merge, units, write
 
 # ARRAY
 ROWS, COLUMNS = 16, 8
@@ -253,37 +245,6 @@ MLSENSE = [
 MLSENSE_WIDTH = 8.9
 
 
-# DRAWING
-def units(value):
-    """um to database units on the 5 nm grid."""
-    return round(value / GRID) * round(GRID * 1000)
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(units(x1), units(y1), units(x2), units(y2))
-
-
-def draw(cell, entries, turn=False):
-    """Rectangles as (layer, x1, y1, x2, y2) and square cuts as (layer, x, y), in um."""
-    layout = cell.layout()
-    for layer, *numbers in entries:
-        if len(numbers) == 2:
-            half = CUTS[layer] / 2
-            numbers = [numbers[0] - half, numbers[1] - half, numbers[0] + half, numbers[1] + half]
-        if turn:
-            numbers = [-numbers[2], -numbers[3], -numbers[0], -numbers[1]]
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(box(*numbers))
-
-
-def merge(cell):
-    layout = cell.layout()
-    for index in layout.layer_indexes():
-        region = db.Region(cell.shapes(index))
-        if not region.is_empty():
-            cell.shapes(index).clear()
-            cell.shapes(index).insert(region.merged())
-
-
 def carm_cell(layout):
     cell = layout.create_cell("carm_cell")
     draw(cell, Q_HALF)
@@ -307,10 +268,6 @@ def carm_row(layout):
         row.insert(db.CellInstArray(cell.cell_index(), db.Trans(units((column + 0.5) * CELL_WIDTH), 0)))
     row.insert(db.CellInstArray(sense.cell_index(), db.Trans(units(COLUMNS * CELL_WIDTH), 0)))
     return row
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.Text(text, units(x), units(y)))
 
 
 def carm_core(layout):
@@ -352,12 +309,5 @@ def carm_core(layout):
     return core
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    carm_core(layout)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write(carm_core, sys.argv[1])

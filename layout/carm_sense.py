@@ -1,16 +1,6 @@
 import sys
 
-import klayout.db as db
-
-# LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-CUTS = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
-GRID = 0.005
+from drawing import draw, label, merge, write
 
 # FRAME
 # In um about the column centre, y from the bottom edge. BL and BLB keep the core's offsets.
@@ -47,16 +37,6 @@ def via(x, y):
 def via2(x, y):
     return [("via2", x, y), ("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)]
 
-
-def mirrored(entries):
-    """The same shapes reflected about the column centre line."""
-    flipped = []
-    for layer, *numbers in entries:
-        if len(numbers) == 2:
-            flipped.append((layer, -numbers[0], numbers[1]))
-        else:
-            flipped.append((layer, -numbers[2], numbers[1], -numbers[0], numbers[3]))
-    return flipped
 
 
 # INPUT PAIR XM1, XM30 (gate BL) AND DUMMIES, LEFT HALF
@@ -370,44 +350,11 @@ LINES = [
 ]
 
 
-# DRAWING
-def units(value):
-    """um to database units on the 5 nm grid."""
-    return round(value / GRID) * round(GRID * 1000)
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(units(x1), units(y1), units(x2), units(y2))
-
-
-def draw(cell, entries):
-    """Rectangles as (layer, x1, y1, x2, y2) and square cuts as (layer, x, y), in um."""
-    layout = cell.layout()
-    for layer, *numbers in entries:
-        if len(numbers) == 2:
-            half = CUTS[layer] / 2
-            numbers = [numbers[0] - half, numbers[1] - half, numbers[0] + half, numbers[1] + half]
-        cell.shapes(layout.layer(*LAYERS[layer])).insert(box(*numbers))
-
-
-def merge(cell):
-    layout = cell.layout()
-    for index in layout.layer_indexes():
-        region = db.Region(cell.shapes(index))
-        if not region.is_empty():
-            cell.shapes(index).clear()
-            cell.shapes(index).insert(region.merged())
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.Text(text, units(x), units(y)))
-
-
 def carm_sense(layout):
     cell = layout.create_cell("carm_sense")
     for half in (INPUT_HALF, TAIL_HALF, LANDING_HALF, PRECHARGE_HALF, LATCH_HALF, SET_RESET_HALF):
         draw(cell, half)
-        draw(cell, mirrored(half))
+        draw(cell, half, mirror=True)
     for table in (INPUT_CROSSING, TAIL_GATES, MIRROR, PRECHARGE_GATE, LATCH_CENTRE, SET_RESET_CENTRE,
                   STROBE_INVERTER, HELD, Q_DRIVER, WBACK_DRIVER, RAILS, WELLS, LINES):
         draw(cell, table)
@@ -426,12 +373,5 @@ def carm_sense(layout):
     return cell
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    carm_sense(layout)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write(carm_sense, sys.argv[1])

@@ -56,7 +56,7 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 | carm_replica | replica word line, which falls after the later of WLEN and DW, and replica bit line, with their detectors |
 | carm_timing | op latches cleared by RST_B, phase gating of CLK, enables, D2 chain |
 
-Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core and the column (carm_prewr stacked on carm_sense under each bit-line pair) are drawn, and every macro bench simulates their capacitance-only extractions. `layout/carm_column.py` stacks the two column blocks and puts eight columns under the core for the pictures (`doc/carm_column.png`, `doc/carm_core_column.png`); nothing signs off that assembly yet. carm_timing, carm_replica, carm_predec and carm_wldrv are schematics with estimated wire loads (`spice/carm_macro_loads.sp`).
+Leaf blocks are xschem schematics in `xschem/`, and the row, core, column and macro levels are SPICE in `spice/`. The core and the column (carm_prewr stacked on carm_sense under each bit-line pair) are drawn, and every macro bench simulates their capacitance-only extractions. The three layout scripts share their layer table and rectangle helpers in `layout/drawing.py`. `layout/carm_column.py` stacks the two column blocks and puts eight columns under the core for the pictures (`doc/carm_column.png`, `doc/carm_core_column.png`); nothing signs off that assembly yet. carm_timing, carm_replica, carm_predec and carm_wldrv are schematics with estimated wire loads (`spice/carm_macro_loads.sp`).
 
 The controller is `rtl/sukmatch_ctrl.sv`, with its command and response codes in the package `rtl/sukmatch_pkg.sv`, which the RTL and every testbench import. A command code that it does not know is answered RSP_ERROR and changes nothing. `model/carm_macro_model.sv` is the real-number model of carm_macro, with the macro's pins and timing, and `tb/carm_macro_beh.sv` a cycle-level behavioural model with the same pins. The logic bench and the reset test run the controller around the behavioural model, because it has no analog parameters, so a failure there is always the controller's. The controller runs around the real-number model in the cocotb traffic of the model bench, at every corner with that corner's parameters. The datasheet is `doc/datasheet.md`.
 
