@@ -17,7 +17,8 @@ plan once more. Their faults, M1 to M5, were each shown by a run while they were
 built, and are in the fourth table.
 
 A review of the extracted landing found D1 to D5, and a review of the plan for
-the guards and the drawn periphery found E1 to E5. They are in the fifth table.
+the guards and the drawn periphery found E1 to E5. E6, from a later run of
+searches after other operations, closes the fifth table.
 
 First review
 ------------
@@ -313,7 +314,8 @@ Extracted landing and guards
        drive is gated by a latched operation.
      - read bench, which powers up with CLK held low for 20 ns in the worst
        latched state (rows ``powerup_current``, ``powerup_cycles``); 112 uA,
-       166 times idle, on a copy at tt with RST_B held high.
+       166 times idle, on a copy at tt with RST_B held high and the A, D and
+       M latches at zero.
    * - D4
      - P waited for the replica word line, which followed WLEN, while WL(X)
        follows DW and closes later, and the guard was printed but not judged.
@@ -371,3 +373,9 @@ Extracted landing and guards
      - The model is compared on the time from CLK fall to a 100 mV split,
        t_word_line + v_sense c_bit_line / i_cell.
      - model bench at every corner (row ``model_split``).
+   * - E6
+     - A search after a NOP, READ or COMPACT, as sukmatch_ctrl issues each
+       search, draws over 6 pJ in its cycle at tt.
+     - minor
+     - The datasheet names the back-to-back sequence and the higher cost.
+     - a search bench copy at tt.

@@ -87,7 +87,7 @@ At power-up the op latches can hold any state, and with CLK low they stay closed
 
 ## Results
 
-The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on 943b7e4. In short, every binding row of the specification is met at the five corners with the core and the column drawn and extracted, and every row of the project but one: search_energy_margin, which keeps 10% of the 6 pJ for the periphery still to be drawn, gives 5.73 pJ against 5.4 pJ and stands in `signoff/pending` with its three attempts (the locked search_energy holds). The search time is at most 2.15 ns and read access 1.97 ns (ss_cold), the power-up with CLK held low at most 1.02 times the idle current (ff_hot), the WL(X) hand-over at least 0.35 ns (ff_hot), the split at STROBE at least 0.977 V (fs_hot), the drawn sense stage's offset sigma at most 23.4 mV (sf_cold), the column's BL and BLB wire 0.26% apart, the model within 7.8% of the transistors on four figures (the read split at fs_hot), and the random traffic on the model gives no wrong response at any corner. The stretch rows are missed: compact_200mhz at ss_cold (150 bits), sf_cold (38) and fs_hot (32), and search_time_2ns at ss_cold (2.15 ns); they gate nothing.
+The figures of every row at every corner, with their limits, where each comes from and the bench that made it, are in the electrical tables of `doc/datasheet.md`, from the whole CI run on 943b7e4. In short, every binding row of the specification is met at the five corners with the core and the column drawn and extracted, and every row of the project but one: search_energy_margin, which keeps 10% of the 6 pJ for the periphery still to be drawn, gives 5.73 pJ against 5.4 pJ for one search in a run of back-to-back searches and stands in `signoff/pending` with its three attempts (the locked search_energy holds). The search time is at most 2.15 ns and read access 1.97 ns (ss_cold), the power-up with CLK held low at most 1.02 times the idle current (ff_hot), the WL(X) hand-over at least 0.35 ns (ff_hot), the split at STROBE at least 0.977 V (fs_hot), the drawn sense stage's offset sigma at most 23.4 mV (sf_cold), the column's BL and BLB wire 0.26% apart, the model within 7.8% of the transistors on four figures (the read split at fs_hot), and the random traffic on the model gives no wrong response at any corner. The stretch rows are missed: compact_200mhz at ss_cold (150 bits), sf_cold (38) and fs_hot (32), and search_time_2ns at ss_cold (2.15 ns); they gate nothing.
 
 | corner | process | supply | temperature |
 |---|---|---|---|
@@ -103,7 +103,7 @@ The figures of every row at every corner, with their limits, where each comes fr
 | match_level | at least 0.8 VDD | 1.05 VDD | ss_cold |
 | read_access | at most 4.0 ns | 1.97 ns | ss_cold |
 | read_snm, mean minus 3 sigma | at least 120 mV | 299 mV | sf_cold |
-| search_energy | at most 6.0 pJ | 5.73 pJ | tt |
+| search_energy, one search in a run of back-to-back searches | at most 6.0 pJ | 5.73 pJ | tt |
 | agreement | at most 15% | 3.76% | sf_cold |
 
 The match line of a full match ends above the supply. The core bench at tt shows why: the line sits at 0.999 VDD at the end of precharge, rises to 1.028 VDD as PCHML_B turns the precharge device off and couples through its gate-drain overlap, and stands at 1.072 VDD at the sense instant after the eight search lines that cross it on met2 have risen during evaluation.

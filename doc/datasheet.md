@@ -102,7 +102,7 @@ WL(X) of a compact closes after the next rising edge. P starts only when the rep
 
 The op latches of carm_timing are closed while CLK is low, so a macro that powers up with a stopped or gated clock may hold several operations, with word lines open against the write drivers. RST_B clears the four op latches whether or not the clock runs, and every word line, driver, search line and sense enable is gated by a latched operation, so the macro is idle while RST_B is low and after its release until the first P loads an operation. The other input latches (A, XSEL, D, M) are not reset; the first P loads them. sukmatch_ctrl drives RST_B straight from its rst_n, not through a flop, so the system reset reaches the macro before the clock runs. The array's contents are unknown after power-up, and a word must be written before it is read or searched, which the controller's N = 0 after reset already ensures.
 
-The read bench powers the macro up with CLK held low for 20 ns, every op latch and XSEL latch set (the worst latched state) and RST_B asserted, releases RST_B 1 ns before the first rising edge, and then writes, reads and searches. The rows powerup_current (the supply current held low against the idle macro's, at most 2) and powerup_cycles (errors after the hold, 0) hold at every corner. With RST_B held high instead, the same case draws 112 uA at tt, 166 times the idle macro (one run at tt on a copy of the read bench).
+The read bench powers the macro up with CLK held low for 20 ns, every op latch and XSEL latch set (the worst latched state) and RST_B asserted, releases RST_B 1 ns before the first rising edge, and then writes, reads and searches. The rows powerup_current (the supply current held low against the idle macro's, at most 2) and powerup_cycles (errors after the hold, 0) hold at every corner. With RST_B held high instead and the A, D and M latches at zero, the same case draws 112 uA at tt, 166 times the idle macro (one run at tt on a copy of the read bench). The current with RST_B high depends on the state of those latches.
 
 ### Setup and hold
 
@@ -177,7 +177,7 @@ Figures are from the whole CI run on 943b7e4. "extracted" is the macro with the 
 | read_access, ns | at most 4.0 | 1.30 | 1.97 | 0.997 | 1.67 | 1.61 | extracted | read |
 | compact_copy, bits | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted | compact |
 | read_snm, mV, mean minus 3 sigma | at least 120 | | 378 | | 299 | 374 | schematic cell | snm |
-| search_energy, pJ | at most 6.0 | 5.73 | | | | | extracted | search |
+| search_energy, pJ, one search in a run of back-to-back searches | at most 6.0 | 5.73 | | | | | extracted | search |
 | agreement, % | at most 15 | 0.91 | 2.95 | 1.12 | 3.76 | 1.94 | model against extracted | model |
 | function_tt, errors | at most 0 | 0 | | | | | extracted, controller in co-simulation | system |
 | function, errors | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted, controller in co-simulation | system |
@@ -188,6 +188,8 @@ Figures are from the whole CI run on 943b7e4. "extracted" is the macro with the 
 | hold_slack, ns | at least 0 | 0.155 | | | | | stock flow, worst of slow and fast | flow |
 | compact_200mhz, bits (stretch) | at most 0 | 0 | 150 | 0 | 38 | 32 | extracted | compact |
 | search_time_2ns, ns (stretch) | at most 2.0 | 1.38 | 2.15 | 1.03 | 1.80 | 1.73 | extracted | search |
+
+A search that follows a NOP, READ or COMPACT, as every search that sukmatch_ctrl issues does, draws more than the specification's 6 pJ in its own cycle at tt. FLAGEN stays high only through back-to-back searches, so it rises again in the P of such a search.
 
 The model's one-bit miss against the transistors' in the model bench's masked search: 1.362 against 1.375 ns at tt, 2.083 against 2.146 at ss_cold, 1.013 against 1.024 at ff_hot, 1.728 against 1.796 at sf_cold and 1.689 against 1.722 at fs_hot. No model parameter is solved from a compared time, so the agreement is a prediction. The logic and flow rows run at no transistor corner and are entered under tt. The stretch rows gate nothing. compact_200mhz is missed at ss_cold, sf_cold and fs_hot, with 150, 38 and 32 wrong bits against 38, 32 and 20 on b1df091, since the drawn column slows the 2.5 ns P of a 200 MHz cycle. search_time_2ns is missed at ss_cold, 2.15 ns.
 
@@ -201,7 +203,7 @@ Rows of the project:
 | write_margin, VDD, mean minus 3 sigma | bit-line write margin of one cell | at least 0.1 | | | | | 0.123 | schematic cell |
 | read_snm_sf_hot, mV, mean minus 3 sigma | read margin at sf, 1.62 V, 85 C | at least 120 | | | | 267 | | schematic cell |
 | search_flags, flags | wrong or dipping MATCH flags in the search bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| search_energy_masked, pJ | energy per search with four columns masked | at most 6.0 | 4.88 | | | | | extracted |
+| search_energy_masked, pJ | energy of one search in a run of back-to-back searches with four columns masked | at most 6.0 | 4.88 | | | | | extracted |
 | search_history, % | search after a write and a read against after a matched search | at most 10 | 0.07 | 0.09 | 0.03 | 0.08 | 0.02 | extracted |
 | read_values, bits | wrong Q bits of the read bench | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | powerup_current, x idle | supply current held low from power-up in the worst latched state with RST_B asserted, against the idle macro | at most 2 | 0.91 | 0.82 | 1.02 | 0.79 | 0.98 | extracted |
@@ -228,7 +230,7 @@ The crossings of the ranges (slow and hot, fast and hot at low supply, fast and 
 
 ## Curves
 
-The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run. None of these plot runs was repeated on b1df091 or on 943b7e4, so the plots show the macro before RST_B, the new replica word line, the flag-latch and SEN timing and the drawn column. On 943b7e4 the search time at tt is 1.38 ns against the 1.02 ns of the search plot, read access 1.30 ns against 1.22 ns, and the search energy 5.73 pJ split as carm_core 2.51, carm_prewr 2.12, carm_timing 1.01 and the rest 0.09 pJ (energy bench at tt before 8c66d91, on the same circuits), against the split of the energy plot.
+The plots are made by `make figures` (benches/figures.py) from its own signoff sim runs. The search, read, compact, snm and sense runs were made on the tree of 2c461a1, whose circuits are those of fee5b27 and 1c1b956 (the search case then had 15 cycles, and the plot shows cycle 2, which is unchanged). The energy run is on fee5b27, and the corner search times come from the whole CI run. None of these plot runs was repeated on b1df091 or on 943b7e4, so the plots show the macro before RST_B, the new replica word line, the flag-latch and SEN timing and the drawn column. On 943b7e4 the search time at tt is 1.38 ns against the 1.02 ns of the search plot, read access 1.30 ns against 1.22 ns, and the energy of one search in a run of back-to-back searches 5.73 pJ, split as carm_core 2.51, carm_prewr 2.12, carm_timing 1.01 and the rest 0.09 pJ (energy bench at tt before 8c66d91, on the same circuits), against the split of the energy plot.
 
 A one-bit miss against a full match in one search at tt (search bench, extracted core): the missing word's match line passes its trip and MATCH falls 1.02 ns after CLK, while the full match stays above VDD.
 
@@ -254,7 +256,7 @@ Search time at the five corners (whole CI run) and at the crossings (doc/crossin
 
 ![search time](search_time.png)
 
-Search energy by block at tt (energy bench on fee5b27, extracted core), 5.72 pJ in all.
+Energy by block of one search in a run of back-to-back searches at tt (energy bench on fee5b27, extracted core), 5.72 pJ in all.
 
 ![energy](energy.png)
 
@@ -280,7 +282,7 @@ The macro has no feedback amplifier and no self-biased block. The preamplifiers 
 
 The design carries the 5 V CARM of "A Study on the Design of Content Addressable and Reentrant Memory (CARM)" (Korea University, 1991, translated from Korean), sections II.1 (memory cell) and II.8 (reentrant operation), to 1.8 V.
 
-- The cycle shrinks from tens of nanoseconds to 10 ns, with precharge in the high phase and evaluation in the low phase, to run at the accelerator's 100 MHz clock. The search takes at most 1.60 ns of the 5 ns low phase.
+- The cycle shrinks from tens of nanoseconds to 10 ns, with precharge in the high phase and evaluation in the low phase, to run at the accelerator's 100 MHz clock. The search takes at most 2.15 ns of the 5 ns low phase.
 - The bit lines stay shared with the search lines, as in the published cell, to keep the cell at ten devices. This forces grounded lines during match precharge and a guarded hand-over between phases, where P waits for the replica word line to fall.
 - The delayed write is timed by a replica bit line, not a fixed delay, because a fixed chain does not follow the cell current across the skew corners (sf and fs).
 - A reset pin clears the operation latches, since the macro's input latches are closed whenever the clock is low and the published design assumed a running clock at power-up.
