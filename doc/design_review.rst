@@ -377,5 +377,5 @@ Extracted landing and guards
      - A search after a NOP, READ or COMPACT, as sukmatch_ctrl issues each
        search, draws over 6 pJ in its cycle at tt.
      - minor
-     - The datasheet names the back-to-back sequence and the higher cost.
-     - a search bench copy at tt.
+     - The datasheet names the sequence and the higher cost.
+     - a search bench copy at tt on 0ca5940.

@@ -189,7 +189,7 @@ Figures are from the whole CI run on 943b7e4. "extracted" is the macro with the 
 | compact_200mhz, bits (stretch) | at most 0 | 0 | 150 | 0 | 38 | 32 | extracted | compact |
 | search_time_2ns, ns (stretch) | at most 2.0 | 1.38 | 2.15 | 1.03 | 1.80 | 1.73 | extracted | search |
 
-A search that follows a NOP, READ or COMPACT, as every search that sukmatch_ctrl issues does, draws more than the specification's 6 pJ in its own cycle at tt. FLAGEN stays high only through back-to-back searches, so it rises again in the P of such a search.
+A search that follows a NOP, READ or COMPACT, as every search that sukmatch_ctrl issues does, draws more than the specification's 6 pJ in its own cycle at tt (a copy of the search bench on 0ca5940, extracted core and column). FLAGEN stays high only through back-to-back searches, so it rises again in the P of such a search.
 
 The model's one-bit miss against the transistors' in the model bench's masked search: 1.362 against 1.375 ns at tt, 2.083 against 2.146 at ss_cold, 1.013 against 1.024 at ff_hot, 1.728 against 1.796 at sf_cold and 1.689 against 1.722 at fs_hot. No model parameter is solved from a compared time, so the agreement is a prediction. The logic and flow rows run at no transistor corner and are entered under tt. The stretch rows gate nothing. compact_200mhz is missed at ss_cold, sf_cold and fs_hot, with 150, 38 and 32 wrong bits against 38, 32 and 20 on b1df091, since the drawn column slows the 2.5 ns P of a 200 MHz cycle. search_time_2ns is missed at ss_cold, 2.15 ns.
 
