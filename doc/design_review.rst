@@ -314,9 +314,10 @@ Extracted landing and guards
        drive is gated by a latched operation.
      - read bench, which powers up with CLK held low for 20 ns in the worst
        latched state (rows ``powerup_current``, ``powerup_cycles``). With
-       RST_B held high a copy at tt drew 112 uA, 166 times idle, with the
-       bench's preloaded words and latches; other words can set the sense hold
-       latches, and the write-back drive then fights the search driver.
+       RST_B held high, a copy at tt (b1df091's work, extracted core) drew
+       112 uA, 166 times idle, with the bench's preloaded words and latches;
+       other words can set the sense hold latches, so write-back fights the
+       search driver.
    * - D4
      - P waited for the replica word line, which followed WLEN, while WL(X)
        follows DW and closes later, and the guard was printed but not judged.

@@ -102,7 +102,7 @@ WL(X) of a compact closes after the next rising edge. P starts only when the rep
 
 The op latches of carm_timing are closed while CLK is low, so a macro that powers up with a stopped or gated clock may hold several operations, with word lines open against the write drivers. RST_B clears the four op latches whether or not the clock runs, and every word line, driver, search line and sense enable is gated by a latched operation, so the macro is idle while RST_B is low and after its release until the first P loads an operation. The other input latches (A, XSEL, D, M) are not reset; the first P loads them. sukmatch_ctrl drives RST_B straight from its rst_n, not through a flop, so the system reset reaches the macro before the clock runs. The array's contents are unknown after power-up, and a word must be written before it is read or searched, which the controller's N = 0 after reset already ensures.
 
-The read bench powers the macro up with CLK held low for 20 ns, every op latch and XSEL latch set (the worst latched state) and RST_B asserted, releases RST_B 1 ns before the first rising edge, and then writes, reads and searches. The rows powerup_current (the supply current held low against the idle macro's, at most 2) and powerup_cycles (errors after the hold, 0) hold at every corner. With RST_B held high instead, the same case draws 112 uA at tt, 166 times the idle macro, with the read bench's preloaded words and its A, D, M and sense hold latches at zero (one run at tt on a copy of the read bench). That figure holds for that state alone. With RST_B held high the current depends on the stored words as well as on every latch, and it can be far higher: the latched read keeps SAE and STROBE on, the open word lines can set a column's sense hold latch against the key, and the write-back drive then fights the search driver on that column's bit lines, in every column at once.
+The read bench powers the macro up with CLK held low for 20 ns, every op latch and XSEL latch set (the worst latched state) and RST_B asserted, releases RST_B 1 ns before the first rising edge, and then writes, reads and searches. The rows powerup_current (the supply current held low against the idle macro's, at most 2) and powerup_cycles (errors after the hold, 0) hold at every corner. With RST_B held high instead, the same case draws 112 uA at tt, 166 times the idle macro, with the read bench's preloaded words and its A, D, M and sense hold latches at zero (one run at tt on a copy of the read bench with the extracted core, made in the work that landed as b1df091). That figure holds for that state alone. With RST_B held high the current depends on the stored words as well as on every latch, and it can be far higher: the latched read keeps SAE and STROBE on, the open word lines can set a column's sense hold latch against the key, and the write-back drive then fights the search driver on that column's bit lines, in every column at once.
 
 ### Setup and hold
 

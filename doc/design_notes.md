@@ -111,7 +111,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
 ## Power-up and the word-line hand-over
 
-- **Power-up with the clock low.** Every input latch is open only while CLK is high, so a supply that comes up with CLK low (a stopped or gated clock) leaves the op and XSEL latches in any state. With every operation latched and XSEL all ones, WLEN, SEN, WDE and DW are all high, every word line is open against the write drivers, and with the read bench's preloaded words and its A, D, M and sense hold latches at zero the supply drew 112 uA for as long as CLK stayed low, 166 times the idle macro (a copy of the read bench at tt with RST_B held high, current averaged from 15 to 19.8 ns). That figure holds for that state alone. With RST_B high the current depends on the stored words as well as on every latch, and it can be far higher: the latched read keeps SAE and STROBE on, so the open word lines can set a column's sense hold latch against the key, and the write-back drive then fights the search driver on that column's bit lines, in every column at once. We chose a reset pin, RST_B, which the controller drives straight from the system reset, because a system reset is held while the supply ramps whether or not the clock runs. Drives that end themselves would have changed the timing of WLEN, DW and WDE in every cycle, and a power-on-reset circuit would have been a self-biased block with its own start-up row. RST_B clears only the four op latches of carm_timing. The XSEL, address, data and mask latches are left as they are, because every drive that reaches a line (WLEN, DW, WDE, SEN, GND_BL, PCH_B, SAE and STROBE) is gated by a latched operation, and the first P after the reset loads them from the controller's NOP.
+- **Power-up with the clock low.** Every input latch is open only while CLK is high, so a supply that comes up with CLK low (a stopped or gated clock) leaves the op and XSEL latches in any state. With every operation latched and XSEL all ones, WLEN, SEN, WDE and DW are all high, every word line is open against the write drivers, and with the read bench's preloaded words and its A, D, M and sense hold latches at zero the supply drew 112 uA for as long as CLK stayed low, 166 times the idle macro (a copy of the read bench at tt with the extracted core and RST_B held high, made in the work that landed as b1df091, current averaged from 15 to 19.8 ns). That figure holds for that state alone. With RST_B high the current depends on the stored words as well as on every latch, and it can be far higher: the latched read keeps SAE and STROBE on, so the open word lines can set a column's sense hold latch against the key, and the write-back drive then fights the search driver on that column's bit lines, in every column at once. We chose a reset pin, RST_B, which the controller drives straight from the system reset, because a system reset is held while the supply ramps whether or not the clock runs. Drives that end themselves would have changed the timing of WLEN, DW and WDE in every cycle, and a power-on-reset circuit would have been a self-biased block with its own start-up row. RST_B clears only the four op latches of carm_timing. The XSEL, address, data and mask latches are left as they are, because every drive that reaches a line (WLEN, DW, WDE, SEN, GND_BL, PCH_B, SAE and STROBE) is gated by a latched operation, and the first P after the reset loads them from the controller's NOP.
 - **A reset through the keeper.** The first reset turned the output inverter of each op latch into a NOR with the reset. It cleared rd in 0.1 ns, but the inverted node that the decode gates read (rd_b) followed only through the latch's weak keeper, so WLEN stayed high for about 1 ns at tt and the supply drew 2 to 3 mA meanwhile. The reset now opens a foot under both pull-down stacks of the latch and pulls the inverted node up with a PMOS, so it clears rd_b in about 0.15 ns with no fight, and WLEN, DW and WDE are low 0.5 ns after the power-up state (short read run at tt).
 - **Stored words lost at power-up.** The first power-up case preloaded the words and read them after the 20 ns hold, and read 36 wrong bits at tt. In the power-up state every word line is open against the write drivers until RST_B has cleared it, so any word can be written in that first nanosecond, as in silicon, where the array powers up with unknown contents anyway. The case now writes the words it reads and searches after the hold, and the checks judge only those words.
 - **Operating point with the clock low.** With CLK low every latch of the macro is closed and the bit and match lines float, so the operating point took 47 s of CPU at tt under dynamic gmin stepping. The power-up case gives every latch a state and the floating lines a level by .ic, which brought it to 29 s.
