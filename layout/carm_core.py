@@ -277,8 +277,17 @@ def carm_core(layout):
         turn = db.Trans.M0 if number % 2 else db.Trans.R0
         core.insert(db.CellInstArray(row.cell_index(), db.Trans(turn, 0, units((number + 0.5) * CELL_HEIGHT))))
 
-    # VDD STRAP AND CONTROL PINS
     top, sense_left = ROWS * CELL_HEIGHT, COLUMNS * CELL_WIDTH
+
+    # EDGE TAPS
+    # Inside the array each n-tap on a column boundary butts a VDD source above and below. On the array's
+    # lower and upper edges it butts one only, so its n implant reaches 0.125 um past it there (nsd.5a).
+    tap_reach, implant_half = 0.21, 0.335  # the tap's reach past the edge and the implant's half width, as in Q_HALF
+    draw(core, [("nsdm", column * CELL_WIDTH - implant_half, y1, column * CELL_WIDTH + implant_half, y2)
+                for column in range(COLUMNS)
+                for y1, y2 in ((-tap_reach - 0.125, -tap_reach), (top + tap_reach, top + tap_reach + 0.125))])
+
+    # VDD STRAP AND CONTROL PINS
     right_edge = sense_left + MLSENSE_WIDTH
     draw(core, [("met2", column * CELL_WIDTH - 0.13, top, column * CELL_WIDTH + 0.13, top + 0.5)
                 for column in range(COLUMNS + 1)])

@@ -10,6 +10,9 @@ from drawing import draw, label, merge, write
 LATCHES, MULTIPLEXER, PREDRIVERS, DRIVERS, GROUNDING = 0.5, 3.63, 6.76, 10.7, 14.745
 TOP_RAIL = GROUNDING + 3.55
 TOP = TOP_RAIL + 0.48  # top edge
+# The implants run to the cell's sides and join the next column's. Devices on the sides reach x = +-2.4 um,
+# and nsd.5a and psd.5a ask 0.125 um of implant beyond the diffusion.
+SIDE = 2.6
 
 
 # LATCHES
@@ -95,8 +98,8 @@ LATCH_BARS = [
 ]
 
 LATCH_WELLS = [
-    ("nsdm", -2.4, 0.28, 2.4, 1.55),
-    ("psdm", -2.4, 1.55, 2.4, 2.85),
+    ("nsdm", -SIDE, 0.28, SIDE, 1.55),
+    ("psdm", -SIDE, 1.55, SIDE, 2.85),
 ]
 
 
@@ -197,8 +200,8 @@ MUX = [
 ]
 
 MULTIPLEXER_WELLS = [
-    ("psdm", -2.4, 0.28, 2.4, 1.55),
-    ("nsdm", -2.4, 1.55, 2.4, 2.85),
+    ("psdm", -SIDE, 0.28, SIDE, 1.55),
+    ("nsdm", -SIDE, 1.55, SIDE, 2.85),
 ]
 
 
@@ -259,8 +262,8 @@ PREDRIVER_MIDDLE = [
 ]
 
 PREDRIVER_WELLS = [
-    ("nsdm", -2.4, 0.28, 2.4, 2.0),
-    ("psdm", -2.4, 2.0, 2.4, 3.66),
+    ("nsdm", -SIDE, 0.28, SIDE, 2.0),
+    ("psdm", -SIDE, 2.0, SIDE, 3.66),
 ]
 
 
@@ -327,8 +330,8 @@ DRIVER_MIDDLE = [
 ]
 
 DRIVER_WELLS = [
-    ("psdm", -2.4, 0.28, 2.4, 2.5),
-    ("nsdm", -2.4, 2.5, 2.4, 3.765),
+    ("psdm", -SIDE, 0.28, SIDE, 2.5),
+    ("nsdm", -SIDE, 2.5, SIDE, 3.765),
 ]
 
 
@@ -387,8 +390,8 @@ GROUNDING_TAP = [
 ]
 
 GROUNDING_WELLS = [
-    ("nsdm", -2.4, 0.28, 2.4, 1.8),
-    ("psdm", -0.6, 1.8, 2.4, 3.27),
+    ("nsdm", -SIDE, 0.28, SIDE, 1.8),
+    ("psdm", -0.6, 1.8, SIDE, 3.27),
 ]
 
 
@@ -424,7 +427,7 @@ def rail(y, supply, gaps=(), tap=True, tap_gaps=()):
     tap_implant = "nsdm" if supply == "VDD" else "psdm"
     entries = [("met1", -2.6, y - 0.145, 2.6, y + 0.145)]
     if tap:
-        entries.append((tap_implant, -2.4, y - 0.28, 2.4, y + 0.28))
+        entries.append((tap_implant, -SIDE, y - 0.28, SIDE, y + 0.28))
     tap_edges = [-2.275] + [x for gap in tap_gaps for x in gap] + [2.275]
     taps = [(x1, x2) for x1, x2 in zip(tap_edges[::2], tap_edges[1::2]) if x2 > x1] if tap else []
     entries += [("tap", x1, y - 0.145, x2, y + 0.145) for x1, x2 in taps]
