@@ -13,13 +13,14 @@ BIT_LINE_OFFSET = 0.42  # BL left of the cell centre, BLB right
 # The q half, in um about the cell centre. The qb half is this table turned by 180 degrees, which takes
 # q to qb and BL to BLB, so the two halves have the same devices and wires. Shapes on the cell's edges
 # are drawn whole; the neighbours draw the same ones.
+N_TAP_IMPLANT = ("nsdm", -2.935, -1.71, -2.265, -1.29)  # also drawn past the array's edge taps
 Q_HALF = [
     # pull-up M2, VDD and n-tap
     # The n-tap between the butted VDD sources of two rows must stay 0.4 um long (diff/tap.5).
     ("nwell", -3.02, -1.9, -2.18, 1.9),
     ("tap", -2.81, -1.71, -2.39, -1.29),
     ("diff", -2.81, -1.29, -2.39, -0.5),
-    ("nsdm", -2.935, -1.71, -2.265, -1.29),
+    N_TAP_IMPLANT,
     ("psdm", -2.935, -1.29, -2.265, -0.375),
     ("licon", -2.6, -1.5), ("licon", -2.6, -1.145), ("licon", -2.6, -0.625),
     ("li", -2.765, -1.585, -2.435, -1.015),
@@ -282,10 +283,10 @@ def carm_core(layout):
     # EDGE TAPS
     # Inside the array each n-tap on a column boundary butts a VDD source above and below. On the array's
     # lower and upper edges it butts one only, so its n implant reaches 0.125 um past it there (nsd.5a).
-    tap_reach, implant_half = 0.21, 0.335  # the tap's reach past the edge and the implant's half width, as in Q_HALF
-    draw(core, [("nsdm", column * CELL_WIDTH - implant_half, y1, column * CELL_WIDTH + implant_half, y2)
-                for column in range(COLUMNS)
-                for y1, y2 in ((-tap_reach - 0.125, -tap_reach), (top + tap_reach, top + tap_reach + 0.125))])
+    _, x1, y1, x2, _ = N_TAP_IMPLANT
+    edge = CELL_HEIGHT / 2 + y1  # the tap's lower edge, below the array's
+    draw(core, [("nsdm", (column + 0.5) * CELL_WIDTH + x1, y, (column + 0.5) * CELL_WIDTH + x2, y + 0.125)
+                for column in range(COLUMNS) for y in (edge - 0.125, top - edge)])
 
     # VDD STRAP AND CONTROL PINS
     right_edge = sense_left + MLSENSE_WIDTH
